@@ -1,0 +1,34 @@
+# Split-pair common-mode feedback
+cell pga_cmfb
+port vdd inout
+port vss inout
+port outp in
+port outn in
+port vcm in
+port vbn in
+port pd in
+port vcmfb out
+
+# Sense pairs, native and degenerated for a linear range past 0.3 V at ss_cold
+dev nfet_03v3_nvt MA1 {D vdd G outp S sa1 B vss} {W 2 L 0.9} "native, gate at 0.55 V still far above threshold"
+dev nfet_03v3_nvt MA2 {D vcmfb G vcm S sa2 B vss} {W 2 L 0.9} "native, reference side"
+dev res_high_po_0p35 RA1 {P sa1 M taila B vss} {L 2} "degeneration, stretches the linear range"
+dev res_high_po_0p35 RA2 {P sa2 M taila B vss} {L 2} "degeneration"
+dev nfet_01v8 MTA {D taila G vbn S vss B vss} {W 2 L 1 mult 10} "tail, 10 units"
+dev nfet_03v3_nvt MB1 {D vdd G outn S sb1 B vss} {W 2 L 0.9} "native"
+dev nfet_03v3_nvt MB2 {D vcmfb G vcm S sb2 B vss} {W 2 L 0.9} "native, reference side"
+dev res_high_po_0p35 RB1 {P sb1 M tailb B vss} {L 2} "degeneration"
+dev res_high_po_0p35 RB2 {P sb2 M tailb B vss} {L 2} "degeneration"
+dev nfet_01v8 MTB {D tailb G vbn S vss B vss} {W 2 L 1 mult 10} "tail, 10 units"
+
+# Diode load, mirrored into the common-mode part of the folding sources
+dev pfet_01v8_lvt MD {D vcmfb G vcmfb S vdd B vdd} {W 1 L 0.5 mult 10} "LVT diode keeps vcmfb above 0.85 V at ss_cold"
+
+# Power-down pull-up on vcmfb
+dev pfet_01v8 MPD {D vcmfb G pd_b S vdd B vdd} {W 1 L 0.15} "turns the common-mode sources off in power-down"
+dev nfet_01v8 MIN {D pd_b G pd S vss B vss} {W 0.42 L 0.15} "pd inverter"
+dev pfet_01v8 MIP {D pd_b G pd S vdd B vdd} {W 0.84 L 0.15} "pd inverter"
+
+wire vcmfb 10
+wire taila 3
+wire tailb 3

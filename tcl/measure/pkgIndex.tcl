@@ -1,0 +1,6 @@
+package ifneeded measure 1.0 [list apply {dir {
+    source [file join $dir rawfile.tcl]
+    source [file join $dir settle.tcl]
+    source [file join $dir offset.tcl]
+    package provide measure 1.0
+}} $dir]

@@ -1,0 +1,127 @@
+# Settling time of a step
+
+namespace eval ::measure {}
+
+# Time from t0 until the signal last leaves the band of tolerance times the
+# final value around that value; the final value is the last sample.
+proc ::measure::settle_time {times values t0 tolerance} {
+    if {[llength $times] != [llength $values] || [llength $times] < 3} {
+        error "settle: need matching time and value lists of three points or more"
+    }
+    if {$t0 >= [lindex $times end]} {
+        error "settle: step time $t0 is past the end of the record"
+    }
+    set final [lindex $values end]
+    set band [expr {abs($tolerance * $final)}]
+    if {$band <= 0} { error "settle: the final value is zero, so the band is empty" }
+
+    # Find the last sample outside the band, walking back from the end
+    set last_out ""
+    for {set i [expr {[llength $times] - 1}]} {$i >= 0} {incr i -1} {
+        set t [lindex $times $i]
+        if {$t < $t0} break
+        if {abs([lindex $values $i] - $final) > $band} {
+            set last_out $i
+            break
+        }
+    }
+    if {$last_out eq ""} { error "settle: the signal never left the band after t0" }
+    if {$last_out == [llength $times] - 1} { error "settle: the signal is still outside the band at the end" }
+
+    # Interpolate the band crossing after that sample
+    set i $last_out
+    set t1 [lindex $times $i]
+    set t2 [lindex $times [expr {$i + 1}]]
+    set e1 [expr {abs([lindex $values $i] - $final) - $band}]
+    set e2 [expr {abs([lindex $values [expr {$i + 1}]] - $final) - $band}]
+    set crossing [expr {$e1 == $e2 ? $t2 : $t1 + ($t2 - $t1) * $e1 / ($e1 - $e2)}]
+
+    # Refuse a record that is still moving: it must hold the band for the
+    # last tenth of the window at least
+    set end [lindex $times end]
+    if {$end - $crossing < 0.1 * ($end - $t0)} {
+        error "settle: the signal is still moving at the end of the window"
+    }
+    return [expr {$crossing - $t0}]
+}
+
+# First time after 'after' that a signal crosses a level in one direction
+proc ::measure::crossing {times values level direction after} {
+    set previous_t ""
+    set previous_v ""
+    foreach t $times v $values {
+        if {$t >= $after && $previous_t ne ""} {
+            set rising [expr {$previous_v < $level && $v >= $level}]
+            set falling [expr {$previous_v > $level && $v <= $level}]
+            if {($direction eq "rise" && $rising) || ($direction eq "fall" && $falling)} {
+                set at [expr {$previous_t + ($t - $previous_t) * ($level - $previous_v) / ($v - $previous_v)}]
+                if {$at > $after} { return $at }
+            }
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    error "no $direction crossing of $level after $after"
+}
+
+# Difference of two vectors
+proc ::measure::difference {raw name_p name_n} {
+    set result {}
+    foreach a [raw::vector $raw $name_p] b [raw::vector $raw $name_n] {
+        lappend result [expr {$a - $b}]
+    }
+    return $result
+}
+
+# Cut a window out of a record
+proc ::measure::window {times values start stop} {
+    set window_t {}
+    set window_v {}
+    foreach t $times v $values {
+        if {$t >= $start && $t <= $stop} {
+            lappend window_t $t
+            lappend window_v $v
+        }
+    }
+    return [list $window_t $window_v]
+}
+
+# Settling of every input step in a record. A step starts where the input
+# difference crosses zero and ends a guard time before the next falling edge
+# of the clock. Returns a list of {start settle} pairs, in time order.
+proc ::measure::settle_steps {raw outputs inputs clock threshold tolerance guard} {
+    set times [raw::vector $raw time]
+    set output [difference $raw {*}$outputs]
+    set input [difference $raw {*}$inputs]
+    set clock_v [raw::vector $raw $clock]
+
+    set steps {}
+    set after [lindex $times 0]
+    while {1} {
+        set start ""
+        foreach direction {rise fall} {
+            if {![catch {crossing $times $input 0.0 $direction $after} t]} {
+                if {$start eq "" || $t < $start} { set start $t }
+            }
+        }
+        if {$start eq ""} break
+        if {[catch {crossing $times $clock_v $threshold fall $start} stop]} {
+            error "settle: the step at $start has no falling clock edge after it"
+        }
+        lassign [window $times $output $start [expr {$stop - $guard}]] window_t window_v
+        lappend steps [list $start [settle_time $window_t $window_v $start $tolerance]]
+        set after [expr {$start + 1e-12}]
+    }
+    if {![llength $steps]} { error "settle: no input step in the record" }
+    return $steps
+}
+
+# Worst of the settling times of all steps
+proc ::measure::settle_worst {steps} {
+    set worst ""
+    foreach step $steps {
+        set value [lindex $step 1]
+        if {$worst eq "" || $value > $worst} { set worst $value }
+    }
+    return $worst
+}

@@ -1,0 +1,157 @@
+# Tests of the settling and offset extractors
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. tcl]
+package require measure
+
+set cases [file join $here cases]
+proc case {name} { return [file join $::cases $name] }
+
+# Compare within an absolute tolerance
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+customMatch near {apply {{expected actual} {
+    lassign $expected value tolerance
+    near $actual $value $tolerance
+}}}
+
+customMatch near2 {apply {{expected actual} {
+    lassign $expected count value tolerance
+    expr {[lindex $actual 0] == $count && [near [lindex $actual 1] $value $tolerance]}
+}}}
+
+set settle_args {{v(outp) v(outn)} {v(inp) v(inn)} v(clk) 0.9 0.001 2e-9}
+
+# Raw reader
+test raw-ascii {reads an ASCII raw file} -body {
+    set raw [measure::raw::read [case step_rise.raw]]
+    list [llength [measure::raw::vector $raw time]] [dict get $raw names]
+} -result {621 {time v(outp) v(outn) v(inp) v(inn) v(clk)}}
+
+test raw-binary {reads a binary raw file to the same values} -body {
+    set ascii [measure::raw::read [case step_rise.raw]]
+    set binary [measure::raw::read [case step_rise_binary.raw]]
+    set worst 0.0
+    foreach a [measure::raw::vector $ascii v(outp)] b [measure::raw::vector $binary v(outp)] {
+        set worst [expr {max($worst, abs($a - $b))}]
+    }
+    expr {$worst < 1e-9}
+} -result 1
+
+test raw-missing {a missing raw file fails} -body {
+    measure::raw::read [case no_such_file.raw]
+} -returnCodes error -match glob -result {*does not exist}
+
+test raw-garbled {a garbled variable line fails} -body {
+    measure::raw::read [case garbled.raw]
+} -returnCodes error -match glob -result {*garbled variable line*}
+
+test raw-truncated {a raw file cut short fails} -body {
+    measure::raw::read [case truncated.raw]
+} -returnCodes error -match glob -result {*expected * values, found *}
+
+test raw-not-raw {text that is no raw file fails} -body {
+    measure::raw::read [case not_raw.raw]
+} -returnCodes error -match glob -result {*not an ngspice raw file*}
+
+test raw-no-vector {asking for a vector that is not there fails} -body {
+    measure::raw::vector [measure::raw::read [case step_rise.raw]] v(out)
+} -returnCodes error -match glob -result {no vector v(out)*}
+
+# Settling
+test settle-exponential {a known exponential step: tau ln(2000) after the input edge} -body {
+    set steps [measure::settle_steps [measure::raw::read [case step_rise.raw]] {*}$settle_args]
+    measure::settle_worst $steps
+} -match near -result {76.51e-9 0.3e-9}
+
+test settle-binary {the binary file gives the same settling time} -body {
+    set steps [measure::settle_steps [measure::raw::read [case step_rise_binary.raw]] {*}$settle_args]
+    measure::settle_worst $steps
+} -match near -result {76.51e-9 0.3e-9}
+
+test settle-falling {a falling step settles in the same time} -body {
+    set steps [measure::settle_steps [measure::raw::read [case step_fall.raw]] {*}$settle_args]
+    measure::settle_worst $steps
+} -match near -result {76.51e-9 0.3e-9}
+
+test settle-swapped-outputs {swapped outputs still give the settling time} -body {
+    set args [lreplace $settle_args 0 0 {v(outn) v(outp)}]
+    set steps [measure::settle_steps [measure::raw::read [case step_rise.raw]] {*}$args]
+    measure::settle_worst $steps
+} -match near -result {76.51e-9 0.3e-9}
+
+test settle-start-edge {the window starts at the input edge, not the clock edge} -body {
+    set steps [measure::settle_steps [measure::raw::read [case step_rise.raw]] {*}$settle_args]
+    lindex $steps 0 0
+} -match near -result {199.5e-9 0.01e-9}
+
+test settle-worst-rise-first {the slower of two steps is the worst, rising step first} -body {
+    set steps [measure::settle_steps [measure::raw::read [case steps_rise_first.raw]] {*}$settle_args]
+    list [llength $steps] [measure::settle_worst $steps]
+} -match near2 -result {2 114.51e-9 0.3e-9}
+
+test settle-worst-fall-first {the slower of two steps is the worst, falling step first} -body {
+    set steps [measure::settle_steps [measure::raw::read [case steps_fall_first.raw]] {*}$settle_args]
+    list [llength $steps] [measure::settle_worst $steps]
+} -match near2 -result {2 114.51e-9 0.3e-9}
+
+test settle-tolerance {a band ten times wider settles 2.3 tau sooner} -body {
+    set args [lreplace $settle_args 4 4 0.01]
+    set steps [measure::settle_steps [measure::raw::read [case step_rise.raw]] {*}$args]
+    measure::settle_worst $steps
+} -match near -result {53.48e-9 0.3e-9}
+
+test settle-unsettled {a record that ends outside the band fails} -body {
+    measure::settle_time {0 1 2 3} {0 0.5 0.9 0.99} 0 0.001
+} -returnCodes error -match glob -result {*still moving*}
+
+test settle-no-step {a record with no input step fails} -body {
+    set raw [measure::raw::read [case offset_two_samples.raw]]
+    measure::settle_steps $raw {v(outp) v(outn)} {v(outp) v(outp)} v(clk) 0.9 0.001 2e-9
+} -returnCodes error -match glob -result {*no input step*}
+
+# Offset
+test offset-mean {the offset is the mean of the samples over the gain} -body {
+    set raw [measure::raw::read [case offset_two_samples.raw]]
+    set samples [measure::samples $raw {v(outp) v(outn)} v(clk) 0.9 2e-9 0]
+    list [llength $samples] [measure::offset $samples 4]
+} -match glob -result {2 0.0005*}
+
+test offset-sign {swapped outputs change the sign of the offset} -body {
+    set raw [measure::raw::read [case offset_two_samples.raw]]
+    measure::offset [measure::samples $raw {v(outn) v(outp)} v(clk) 0.9 2e-9 0] 4
+} -match near -result {-0.5e-3 1e-7}
+
+test offset-samples-order {the samples come in time order} -body {
+    set raw [measure::raw::read [case offset_two_samples.raw]]
+    set samples [measure::samples $raw {v(outp) v(outn)} v(clk) 0.9 2e-9 0]
+    expr {[near [lindex $samples 0] 2.4e-3 1e-7] && [near [lindex $samples 1] 1.6e-3 1e-7]}
+} -result 1
+
+test offset-worst-first {the worst sample is found when it comes first} -body {
+    set raw [measure::raw::read [case offset_two_samples.raw]]
+    measure::worst_magnitude [measure::samples $raw {v(outp) v(outn)} v(clk) 0.9 2e-9 0]
+} -match near -result {2.4e-3 1e-7}
+
+test offset-worst-last {the worst sample is found when it comes last} -body {
+    set raw [measure::raw::read [case offset_two_samples_swapped.raw]]
+    measure::worst_magnitude [measure::samples $raw {v(outp) v(outn)} v(clk) 0.9 2e-9 0]
+} -match near -result {2.4e-3 1e-7}
+
+test offset-worst-negative {a negative worst keeps its sign} -body {
+    measure::worst_magnitude {0.1 -0.3 0.2}
+} -result -0.3
+
+test offset-no-edge {a record with no falling clock edge after the start fails} -body {
+    set raw [measure::raw::read [case offset_two_samples.raw]]
+    measure::samples $raw {v(outp) v(outn)} v(clk) 0.9 2e-9 1e-6
+} -returnCodes error -match glob -result {*no falling clock edge*}
+
+test offset-garbled {a garbled raw file fails before any offset is given} -body {
+    measure::samples [measure::raw::read [case garbled.raw]] {v(outp) v(outn)} v(clk) 0.9 2e-9 0
+} -returnCodes error -match glob -result {*garbled*}
+
+cleanupTests
