@@ -111,7 +111,7 @@ C {lab_pin.sym} 1020.0 660.0 0 0 {name=l_M9_G sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1060.0 690.0 0 1 {name=l_M9_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060.0 660.0 0 1 {name=l_M9_B sig_type=std_logic lab=vss}
 T {3 Iu, stays saturated with vbpc at 0.16 V} 1000 720 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 660 0 0 {name=M10 L=0.5 W=1 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 660 0 0 {name=M10 L=1 W=2 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580.0 690.0 0 1 {name=l_M10_D sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1540.0 660.0 0 0 {name=l_M10_G sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1580.0 630.0 0 1 {name=l_M10_S sig_type=std_logic lab=vbpc_head}

@@ -34,7 +34,7 @@ dev res_high_po_0p35 R9 {P vbnc_mid M vss B vss} {L 16.6} "same poly as R1, so t
 
 # PMOS cascode line
 dev nfet_01v8 M9 {D vbpc G vbn S vss B vss} {W 2 L 1 mult 3} "3 Iu, stays saturated with vbpc at 0.16 V"
-dev pfet_01v8 M10 {D vbpc G vbpc S vbpc_head B vdd} {W 1 L 0.5 mult 3} "core cascode unit at Iu, body on vdd like the core"
+dev pfet_01v8 M10 {D vbpc G vbpc S vbpc_head B vdd} {W 2 L 1 mult 3} "core cascode unit at Iu, body on vdd like the core"
 dev res_high_po_0p35 R10 {P vdd M vbpc_mid1 B vss} {L 19.5} "61 kOhm in all, source Vsd = Vsdsat + 60 to 125 mV"
 dev res_high_po_0p35 R11 {P vbpc_mid1 M vbpc_mid2 B vss} {L 19.5} "same poly as R1"
 dev res_high_po_0p35 R12 {P vbpc_mid2 M vbpc_head B vss} {L 19.5} "same poly as R1"

@@ -11,8 +11,9 @@ C {ipin.sym} -300 60 0 0 {name=p3 lab=outp}
 C {ipin.sym} -300 90 0 0 {name=p4 lab=outn}
 C {ipin.sym} -300 120 0 0 {name=p5 lab=vcm}
 C {ipin.sym} -300 150 0 0 {name=p6 lab=vbn}
-C {ipin.sym} -300 180 0 0 {name=p7 lab=pd}
-C {opin.sym} -300 210 0 0 {name=p8 lab=vcmfb}
+C {ipin.sym} -300 180 0 0 {name=p7 lab=vbpc}
+C {ipin.sym} -300 210 0 0 {name=p8 lab=pd}
+C {opin.sym} -300 240 0 0 {name=p9 lab=vcmfb}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 0 0 0 {name=MA1 L=0.9 W=2 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 20.0 -30.0 0 1 {name=l_MA1_D sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20.0 0.0 0 0 {name=l_MA1_G sig_type=std_logic lab=outp}
@@ -25,12 +26,12 @@ C {lab_pin.sym} 500.0 0.0 0 0 {name=l_MA2_G sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 540.0 30.0 0 1 {name=l_MA2_S sig_type=std_logic lab=sa2}
 C {lab_pin.sym} 540.0 0.0 0 1 {name=l_MA2_B sig_type=std_logic lab=vss}
 T {native, reference side} 480 60 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1040 0 0 0 {name=RA1 W=0.35 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 0 0 0 {name=RA1 W=0.35 L=12 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1040.0 30.0 0 1 {name=l_RA1_M sig_type=std_logic lab=taila}
 C {lab_pin.sym} 1040.0 -30.0 0 1 {name=l_RA1_P sig_type=std_logic lab=sa1}
 C {lab_pin.sym} 1020.0 0.0 0 0 {name=l_RA1_B sig_type=std_logic lab=vss}
 T {degeneration, stretches the linear range} 1000 60 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1560 0 0 0 {name=RA2 W=0.35 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1560 0 0 0 {name=RA2 W=0.35 L=12 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1560.0 30.0 0 1 {name=l_RA2_M sig_type=std_logic lab=taila}
 C {lab_pin.sym} 1560.0 -30.0 0 1 {name=l_RA2_P sig_type=std_logic lab=sa2}
 C {lab_pin.sym} 1540.0 0.0 0 0 {name=l_RA2_B sig_type=std_logic lab=vss}
@@ -53,12 +54,12 @@ C {lab_pin.sym} 500.0 220.0 0 0 {name=l_MB2_G sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 540.0 250.0 0 1 {name=l_MB2_S sig_type=std_logic lab=sb2}
 C {lab_pin.sym} 540.0 220.0 0 1 {name=l_MB2_B sig_type=std_logic lab=vss}
 T {native, reference side} 480 280 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1040 220 0 0 {name=RB1 W=0.35 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 220 0 0 {name=RB1 W=0.35 L=12 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1040.0 250.0 0 1 {name=l_RB1_M sig_type=std_logic lab=tailb}
 C {lab_pin.sym} 1040.0 190.0 0 1 {name=l_RB1_P sig_type=std_logic lab=sb1}
 C {lab_pin.sym} 1020.0 220.0 0 0 {name=l_RB1_B sig_type=std_logic lab=vss}
 T {degeneration} 1000 280 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1560 220 0 0 {name=RB2 W=0.35 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1560 220 0 0 {name=RB2 W=0.35 L=12 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1560.0 250.0 0 1 {name=l_RB2_M sig_type=std_logic lab=tailb}
 C {lab_pin.sym} 1560.0 190.0 0 1 {name=l_RB2_P sig_type=std_logic lab=sb2}
 C {lab_pin.sym} 1540.0 220.0 0 0 {name=l_RB2_B sig_type=std_logic lab=vss}
@@ -70,26 +71,32 @@ C {lab_pin.sym} 2100.0 250.0 0 1 {name=l_MTB_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2100.0 220.0 0 1 {name=l_MTB_B sig_type=std_logic lab=vss}
 T {tail, 10 units} 2040 280 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 440 0 0 {name=MD L=0.5 W=1 nf=1 mult=10 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20.0 470.0 0 1 {name=l_MD_D sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 20.0 470.0 0 1 {name=l_MD_D sig_type=std_logic lab=diode_drain}
 C {lab_pin.sym} -20.0 440.0 0 0 {name=l_MD_G sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 20.0 410.0 0 1 {name=l_MD_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20.0 440.0 0 1 {name=l_MD_B sig_type=std_logic lab=vdd}
 T {LVT diode keeps vcmfb above 0.85 V at ss_cold} -40 500 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 440 0 0 {name=MPD L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540.0 470.0 0 1 {name=l_MPD_D sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 500.0 440.0 0 0 {name=l_MPD_G sig_type=std_logic lab=pd_b}
-C {lab_pin.sym} 540.0 410.0 0 1 {name=l_MPD_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540.0 440.0 0 1 {name=l_MPD_B sig_type=std_logic lab=vdd}
-T {turns the common-mode sources off in power-down} 480 500 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 440 0 0 {name=MIN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060.0 410.0 0 1 {name=l_MIN_D sig_type=std_logic lab=pd_b}
-C {lab_pin.sym} 1020.0 440.0 0 0 {name=l_MIN_G sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1060.0 470.0 0 1 {name=l_MIN_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060.0 440.0 0 1 {name=l_MIN_B sig_type=std_logic lab=vss}
-T {pd inverter} 1000 500 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 440 0 0 {name=MIP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580.0 470.0 0 1 {name=l_MIP_D sig_type=std_logic lab=pd_b}
-C {lab_pin.sym} 1540.0 440.0 0 0 {name=l_MIP_G sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1580.0 410.0 0 1 {name=l_MIP_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580.0 440.0 0 1 {name=l_MIP_B sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 520 440 0 0 {name=MDC L=1 W=2 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540.0 470.0 0 1 {name=l_MDC_D sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 500.0 440.0 0 0 {name=l_MDC_G sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 540.0 410.0 0 1 {name=l_MDC_S sig_type=std_logic lab=diode_drain}
+C {lab_pin.sym} 540.0 440.0 0 1 {name=l_MDC_B sig_type=std_logic lab=vdd}
+T {OTA's PMOS cascode unit, 10 of them at the diode's current} 480 500 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 440 0 0 {name=MPD L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060.0 470.0 0 1 {name=l_MPD_D sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 1020.0 440.0 0 0 {name=l_MPD_G sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 1060.0 410.0 0 1 {name=l_MPD_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060.0 440.0 0 1 {name=l_MPD_B sig_type=std_logic lab=vdd}
+T {turns the common-mode sources off in power-down} 1000 500 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 440 0 0 {name=MIN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580.0 410.0 0 1 {name=l_MIN_D sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 1540.0 440.0 0 0 {name=l_MIN_G sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1580.0 470.0 0 1 {name=l_MIN_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580.0 440.0 0 1 {name=l_MIN_B sig_type=std_logic lab=vss}
 T {pd inverter} 1520 500 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 440 0 0 {name=MIP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100.0 470.0 0 1 {name=l_MIP_D sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 2060.0 440.0 0 0 {name=l_MIP_G sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2100.0 410.0 0 1 {name=l_MIP_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100.0 440.0 0 1 {name=l_MIP_B sig_type=std_logic lab=vdd}
+T {pd inverter} 2040 500 0 0 0.18 0.18 {}

@@ -7,9 +7,9 @@ V {}
 S {}
 E {}
 L 4 -80 0 80 0 {}
-L 4 -80 180 80 180 {}
-L 4 -80 0 -80 180 {}
-L 4 80 0 80 180 {}
+L 4 -80 200 80 200 {}
+L 4 -80 0 -80 200 {}
+L 4 80 0 80 200 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=vdd dir=inout}
 L 4 -100 20 -80 20 {}
 T {vdd} -75 14 0 0 0.15 0.15 {}
@@ -28,11 +28,14 @@ T {vcm} -75 94 0 0 0.15 0.15 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=vbn dir=in}
 L 4 -100 120 -80 120 {}
 T {vbn} -75 114 0 0 0.15 0.15 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=pd dir=in}
+B 5 -82.5 137.5 -77.5 142.5 {name=vbpc dir=in}
 L 4 -100 140 -80 140 {}
-T {pd} -75 134 0 0 0.15 0.15 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=vcmfb dir=out}
+T {vbpc} -75 134 0 0 0.15 0.15 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=pd dir=in}
 L 4 -100 160 -80 160 {}
-T {vcmfb} -75 154 0 0 0.15 0.15 {}
+T {pd} -75 154 0 0 0.15 0.15 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=vcmfb dir=out}
+L 4 -100 180 -80 180 {}
+T {vcmfb} -75 174 0 0 0.15 0.15 {}
 T {@symname} -40 -20 0 0 0.25 0.25 {}
-T {@name} -40 185 0 0 0.2 0.2 {}
+T {@name} -40 205 0 0 0.2 0.2 {}

@@ -45,8 +45,9 @@ C {lab_pin.sym} 440.0 60.0 0 0 {name=l_XCMFB_outp sig_type=std_logic lab=outp}
 C {lab_pin.sym} 440.0 80.0 0 0 {name=l_XCMFB_outn sig_type=std_logic lab=outn}
 C {lab_pin.sym} 440.0 100.0 0 0 {name=l_XCMFB_vcm sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 440.0 120.0 0 0 {name=l_XCMFB_vbn sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 440.0 140.0 0 0 {name=l_XCMFB_pd sig_type=std_logic lab=pd}
-C {lab_pin.sym} 440.0 160.0 0 0 {name=l_XCMFB_vcmfb sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 440.0 140.0 0 0 {name=l_XCMFB_vbpc sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 440.0 160.0 0 0 {name=l_XCMFB_pd sig_type=std_logic lab=pd}
+C {lab_pin.sym} 440.0 180.0 0 0 {name=l_XCMFB_vcmfb sig_type=std_logic lab=vcmfb}
 T {split-pair common-mode feedback} 480 60 0 0 0.18 0.18 {}
 C {pga_trimdac.sym} 1040 0 0 0 {name=XDAC}
 C {lab_pin.sym} 960.0 20.0 0 0 {name=l_XDAC_vdd sig_type=std_logic lab=vdd}

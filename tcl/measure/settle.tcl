@@ -45,19 +45,38 @@ proc ::measure::settle_time {times values t0 tolerance} {
     return [expr {$crossing - $t0}]
 }
 
-# First time after 'after' that a signal crosses a level in one direction
-proc ::measure::crossing {times values level direction after} {
+# First time after 'after' that a signal crosses a level in one direction.
+# A strict crossing must go from one side of the level to the other, so a
+# signal that only comes back to the level is not taken as crossing it; a
+# sample that lands on the level is passed over while looking for the side.
+proc ::measure::crossing {times values level direction after {strict 0}} {
     set previous_t ""
     set previous_v ""
+    set side ""
     foreach t $times v $values {
-        if {$t >= $after && $previous_t ne ""} {
-            set rising [expr {$previous_v < $level && $v >= $level}]
-            set falling [expr {$previous_v > $level && $v <= $level}]
+        if {$previous_t ne ""} {
+            set from [expr {$strict ? $side : $previous_v}]
+            if {$from eq ""} {
+                set rising 0
+                set falling 0
+            } elseif {$strict} {
+                set rising [expr {$from < $level && $v > $level}]
+                set falling [expr {$from > $level && $v < $level}]
+            } else {
+                set rising [expr {$from < $level && $v >= $level}]
+                set falling [expr {$from > $level && $v <= $level}]
+            }
             if {($direction eq "rise" && $rising) || ($direction eq "fall" && $falling)} {
-                set at [expr {$previous_t + ($t - $previous_t) * ($level - $previous_v) / ($v - $previous_v)}]
+                if {$previous_v == $v} {
+                    set at $previous_t
+                } else {
+                    set at [expr {$previous_t + ($t - $previous_t) * ($level - $previous_v) / ($v - $previous_v)}]
+                    if {$at < $previous_t} { set at $previous_t }
+                }
                 if {$at > $after} { return $at }
             }
         }
+        if {$v != $level} { set side $v }
         set previous_t $t
         set previous_v $v
     }
@@ -87,8 +106,9 @@ proc ::measure::window {times values start stop} {
 }
 
 # Settling of every input step in a record. A step starts where the input
-# difference crosses zero and ends a guard time before the next falling edge
-# of the clock. Returns a list of {start settle} pairs, in time order.
+# difference crosses zero from one sign to the other, and ends a guard time
+# before the next falling edge of the clock. Returns a list of
+# {start settle} pairs, in time order.
 proc ::measure::settle_steps {raw outputs inputs clock threshold tolerance guard} {
     set times [raw::vector $raw time]
     set output [difference $raw {*}$outputs]
@@ -100,7 +120,7 @@ proc ::measure::settle_steps {raw outputs inputs clock threshold tolerance guard
     while {1} {
         set start ""
         foreach direction {rise fall} {
-            if {![catch {crossing $times $input 0.0 $direction $after} t]} {
+            if {![catch {crossing $times $input 0.0 $direction $after 1} t]} {
                 if {$start eq "" || $t < $start} { set start $t }
             }
         }

@@ -1,0 +1,69 @@
+settle: gain 4, long p2 phases, output steps of -0.5 to +0.5 V and back, Tcl extractor on the raw file
+.include spice/pga.spice
+.include spice/bench_parts.spice
+
+* Supply and references
+vss vss 0 0
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+vcmsrc vcmsrc 0 {vcm}
+rvcm vcmsrc vcm 500
+
+* Trim code held at mid-scale
+rc4 code4 vdd 1k
+rc3 code3 vss 1k
+rc2 code2 vss 1k
+rc1 code1 vss 1k
+rc0 code0 vss 1k
+rsearch search vss 1k
+rtrim trim_mode vss 1k
+rreset out_reset vss 1k
+rg1 g1 vdd 1k
+rg0 g0 vss 1k
+
+* Clock: two ordinary periods, then two periods with a 1.4 us p2
+* (p1 200 ns each), 1 ns edges through 1 kOhm
+vclk clksrc 0 PWL(0 0 200n 0 201n {vdd} 400n {vdd} 401n 0
++ 600n 0 601n {vdd} 800n {vdd} 801n 0
++ 1000n 0 1001n {vdd} 2400n {vdd} 2401n 0
++ 2600n 0 2601n {vdd} 4000n {vdd} 4001n 0)
+rclk clksrc clk 1k
+vpd pdsrc 0 PWL(0 {vdd} 100n {vdd} 101n 0)
+rpd pdsrc pd 1k
+
+* ADC tracks while clk is high
+vtrack track 0 PWL(0 0 203n 0 204n {vdd} 398n {vdd} 399n 0
++ 603n 0 604n {vdd} 798n {vdd} 799n 0
++ 1003n 0 1004n {vdd} 2398n {vdd} 2399n 0
++ 2603n 0 2604n {vdd} 3998n {vdd} 3999n 0)
+vtrackb track_b 0 PWL(0 {vdd} 203n {vdd} 204n 0 398n 0 399n {vdd}
++ 603n {vdd} 604n 0 798n 0 799n {vdd}
++ 1003n {vdd} 1004n 0 2398n 0 2399n {vdd}
++ 2603n {vdd} 2604n 0 3998n 0 3999n {vdd})
+xadc outp outn track track_b vdd vss adc_sample
+
+* Input: in each long p2 the output first goes to one end of the range,
+* then steps 1 V to the other at 500 ns into the phase
+.param dv=0.125
+vinp inpsrc 0 PWL(0 {vcm}
++ 1005n {vcm} 1006n {vcm-dv/2} 1505n {vcm-dv/2} 1506n {vcm+dv/2} 2405n {vcm+dv/2} 2406n {vcm}
++ 2605n {vcm} 2606n {vcm+dv/2} 3105n {vcm+dv/2} 3106n {vcm-dv/2} 4005n {vcm-dv/2} 4006n {vcm})
+vinn innsrc 0 PWL(0 {vcm}
++ 1005n {vcm} 1006n {vcm+dv/2} 1505n {vcm+dv/2} 1506n {vcm-dv/2} 2405n {vcm-dv/2} 2406n {vcm}
++ 2605n {vcm} 2606n {vcm-dv/2} 3105n {vcm-dv/2} 3106n {vcm+dv/2} 4005n {vcm+dv/2} 4006n {vcm})
+rinp inpsrc inp 1k
+rinn innsrc inn 1k
+
+xpga vdd vss inp inn outp outn vcm clk pd g1 g0
++ code4 code3 code2 code1 code0 search trim_mode out_reset decision pga
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(inpsrc) v(innsrc) v(clk)
+tran 0.2n 4.1u 0 0.2n
+echo "settle: transient done"
+* Steps of the input source; the extractor finds them and the clock edges
+write settle.raw v(outp) v(outn) v(inpsrc) v(innsrc) v(clk)
+echo "settle: wrote settle.raw"
+.endc
+.end
