@@ -82,21 +82,29 @@ C {lab_pin.sym} 500.0 440.0 0 0 {name=l_MDC_G sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 540.0 410.0 0 1 {name=l_MDC_S sig_type=std_logic lab=diode_drain}
 C {lab_pin.sym} 540.0 440.0 0 1 {name=l_MDC_B sig_type=std_logic lab=vdd}
 T {OTA's PMOS cascode unit, 10 of them at the diode's current} 480 500 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 440 0 0 {name=MPD L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060.0 470.0 0 1 {name=l_MPD_D sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 1020.0 440.0 0 0 {name=l_MPD_G sig_type=std_logic lab=pd_b}
-C {lab_pin.sym} 1060.0 410.0 0 1 {name=l_MPD_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060.0 440.0 0 1 {name=l_MPD_B sig_type=std_logic lab=vdd}
-T {turns the common-mode sources off in power-down} 1000 500 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 440 0 0 {name=MIN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580.0 410.0 0 1 {name=l_MIN_D sig_type=std_logic lab=pd_b}
-C {lab_pin.sym} 1540.0 440.0 0 0 {name=l_MIN_G sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1580.0 470.0 0 1 {name=l_MIN_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580.0 440.0 0 1 {name=l_MIN_B sig_type=std_logic lab=vss}
-T {pd inverter} 1520 500 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 440 0 0 {name=MIP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100.0 470.0 0 1 {name=l_MIP_D sig_type=std_logic lab=pd_b}
-C {lab_pin.sym} 2060.0 440.0 0 0 {name=l_MIP_G sig_type=std_logic lab=pd}
-C {lab_pin.sym} 2100.0 410.0 0 1 {name=l_MIP_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2100.0 440.0 0 1 {name=l_MIP_B sig_type=std_logic lab=vdd}
-T {pd inverter} 2040 500 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 440 0 0 {name=CFP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1040.0 410.0 0 1 {name=l_CFP_c0 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 1040.0 470.0 0 1 {name=l_CFP_c1 sig_type=std_logic lab=outp}
+T {about 55 fF, zero below the ADC-off crossover} 1000 500 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 440 0 0 {name=CFN model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1560.0 410.0 0 1 {name=l_CFN_c0 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 1560.0 470.0 0 1 {name=l_CFN_c1 sig_type=std_logic lab=outn}
+T {matched to CFP so the difference cancels} 1520 500 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 440 0 0 {name=MPD L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100.0 470.0 0 1 {name=l_MPD_D sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 2060.0 440.0 0 0 {name=l_MPD_G sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 2100.0 410.0 0 1 {name=l_MPD_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100.0 440.0 0 1 {name=l_MPD_B sig_type=std_logic lab=vdd}
+T {turns the common-mode sources off in power-down} 2040 500 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MIN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 630.0 0 1 {name=l_MIN_D sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} -20.0 660.0 0 0 {name=l_MIN_G sig_type=std_logic lab=pd}
+C {lab_pin.sym} 20.0 690.0 0 1 {name=l_MIN_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20.0 660.0 0 1 {name=l_MIN_B sig_type=std_logic lab=vss}
+T {pd inverter} -40 720 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 660 0 0 {name=MIP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540.0 690.0 0 1 {name=l_MIP_D sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 500.0 660.0 0 0 {name=l_MIP_G sig_type=std_logic lab=pd}
+C {lab_pin.sym} 540.0 630.0 0 1 {name=l_MIP_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540.0 660.0 0 1 {name=l_MIP_B sig_type=std_logic lab=vdd}
+T {pd inverter} 480 720 0 0 0.18 0.18 {}

@@ -28,6 +28,12 @@ dev nfet_01v8 MTB {D tailb G vbn S vss B vss} {W 2 L 1 mult 10} "tail, 10 units"
 dev pfet_01v8_lvt MD {D diode_drain G vcmfb S vdd B vdd} {W 1 L 0.5 mult 10} "LVT diode keeps vcmfb above 0.85 V at ss_cold"
 dev pfet_01v8 MDC {D vcmfb G vbpc S diode_drain B vdd} {W 2 L 1 mult 10} "OTA's PMOS cascode unit, 10 of them at the diode's current"
 
+# Feed-forward capacitors: the output common mode reaches vcmfb directly at
+# high frequency, past the pole of the diode node, which keeps the loop
+# stable with the ADC off the outputs; differential signals cancel on vcmfb
+dev cap_mim_m3_1 CFP {c0 vcmfb c1 outp} {W 5 L 5} "about 55 fF, zero below the ADC-off crossover"
+dev cap_mim_m3_1 CFN {c0 vcmfb c1 outn} {W 5 L 5} "matched to CFP so the difference cancels"
+
 # Power-down pull-up on vcmfb
 dev pfet_01v8 MPD {D vcmfb G pd_b S vdd B vdd} {W 1 L 0.15} "turns the common-mode sources off in power-down"
 dev nfet_01v8 MIN {D pd_b G pd S vss B vss} {W 0.42 L 0.15} "pd inverter"

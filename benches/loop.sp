@@ -1,0 +1,142 @@
+loop: loop gain by injection, differential at gain 1 in amplify, common mode in amplify, reset and trim
+.include spice/bench_parts.spice
+
+* States: amp = 1 amplify (clk high, ADC on), 0 otherwise; trim = 1 trim mode
+.param amp=1 trim=0 ad=0.5 acm=0
+
+* Supply and references
+vss vss 0 0
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+vcmsrc vcmsrc 0 {vcm}
+rvcm vcmsrc vcm 500
+rinp inp vcm 1k
+rinn inn vcm 1k
+rpd pd vss 1k
+rg1 g1 vss 1k
+rg0 g0 vss 1k
+
+* Logic levels of the state, through 1 kOhm
+bclk clksrc 0 v={amp}*v(vdd)
+rclk clksrc clk 1k
+btrim trimsrc 0 v={trim}*v(vdd)
+rtrim trimsrc trim_mode 1k
+rsearch trimsrc search 1k
+rreset out_reset vss 1k
+rc4 code4 vdd 1k
+rc3 code3 vss 1k
+rc2 code2 vss 1k
+rc1 code1 vss 1k
+rc0 code0 vss 1k
+btrack track 0 v={amp}*v(vdd)
+btrackb track_b 0 v={1-amp}*v(vdd)
+xadc outp outn track track_b vdd vss adc_sample
+
+* Amplifier from its leaves; the core is built from its own sub-cells here
+* so that the loops can be broken inside it
+xbias vdd vss pd vbn vbnc vbp vbpc pga_bias
+xsc vdd vss inp inn vcm clk pd g1 g0 trim_mode out_reset xp_sc xn_sc outp outn pga_sc
+xota vdd vss xp_ota xn_ota outp outn fold_p fold_n vbn vbnc vbp vbpc vcmfb pga_ota
+xcmfb vdd vss outp_s outn_s vcm vbn vbpc pd vcmfb pga_cmfb
+xdac vdd vss vcm pd fold_p fold_n vbn code4 code3 code2 code1 code0 search pga_trimdac
+* An unpowered core, every pin on vss: its instance brings the core's
+* netlist, and with it the sub-cells used above, into the bench
+xcore_netlist vss vss vss vss vss vss vss vss vss vss vss vss
++ vss vss vss vss vss vss pga_core
+* the core's own wire loads, as in pga_core
+cw1 fold_p vss 20f
+cw2 fold_n vss 20f
+cw3 outp vss 30f
+cw4 outn vss 30f
+cw5 xp_ota vss 10f
+cw6 xn_ota vss 10f
+
+* Differential break at the OTA inputs, common-mode break at the CMFB's
+* sense gates; both sides are far apart in impedance there
+vbrkp xp_sc xp_ota dc 0 ac {ad}
+vbrkn xn_sc xn_ota dc 0 ac {-ad}
+vcsp outp outp_s dc 0 ac {acm}
+vcsn outn outn_s dc 0 ac {acm}
+
+* DC-only feedback, so that the operating point in amplify is not clipped
+* by the floating summing nodes; open at every frequency of interest
+.param rdc=1
+ldcp outn ldcp_mid 1e9
+rdcp ldcp_mid xp_ota {rdc}
+ldcn outp ldcn_mid 1e9
+rdcn ldcn_mid xn_ota {rdc}
+
+.control
+set num_threads=1
+
+
+* Differential loop, amplify
+alterparam amp=1
+alterparam trim=0
+alterparam ad=0.5
+alterparam acm=0
+alterparam rdc=1
+reset
+op
+let op_cm = (v(outp) + v(outn)) / 2
+let op_diff = 1000 * (v(outp) - v(outn))
+echo "op_amplify_cm_v = $&op_cm"
+echo "op_amplify_diff_mv = $&op_diff"
+ac dec 40 10k 3g
+let td = -(v(xp_sc) - v(xn_sc)) / (v(xp_ota) - v(xn_ota))
+let td_db = vdb(td)
+let td_ph = cph(td)
+meas ac ugf_diff when td_db=0 fall=1
+meas ac ph_diff find td_ph when td_db=0 fall=1
+let pm_diff_deg = 180 + ph_diff * 180 / pi
+let ugf_diff_mhz = ugf_diff / 1e6
+echo "ugf_diff_mhz = $&ugf_diff_mhz"
+echo "pm_diff_deg = $&pm_diff_deg"
+setplot const
+
+* Common-mode loop in the three states
+let state = 0
+while state < 3
+  let amp_value = 0
+  let trim_value = 0
+  let rdc_value = 1e15
+  set state_name = reset
+  if state = 0
+    let amp_value = 1
+    let rdc_value = 1
+    set state_name = amplify
+  end
+  if state = 2
+    let trim_value = 1
+    set state_name = trim
+  end
+  alterparam amp = $&amp_value
+  alterparam trim = $&trim_value
+  alterparam rdc = $&rdc_value
+  alterparam ad = 0
+  alterparam acm = 1
+  reset
+  op
+  let op_cm = (v(outp) + v(outn)) / 2
+  let op_diff = v(outp) - v(outn)
+  let op_diff = 1000 * op_diff
+  echo "op_cm_v_$state_name = $&op_cm"
+  echo "op_diff_mv_$state_name = $&op_diff"
+  ac dec 40 10k 3g
+  let tc = -(v(outp) + v(outn)) / (v(outp_s) + v(outn_s))
+  let tc_db = vdb(tc)
+  let tc_ph = cph(tc)
+  meas ac ugf_cm when tc_db=0 fall=1
+  meas ac ph_cm find tc_ph when tc_db=0 fall=1
+  let pm_here = 180 + ph_cm * 180 / pi
+  let ugf_here = ugf_cm / 1e6
+  echo "pm_cm_deg_$state_name = $&pm_here"
+  echo "ugf_cm_mhz_$state_name = $&ugf_here"
+  set pm_$state_name = "$&pm_here"
+  setplot const
+  let state = state + 1
+end
+let pm_cm_deg = min(min($pm_amplify, $pm_reset), $pm_trim)
+echo "pm_cm_deg = $&pm_cm_deg"
+.endc
+.end

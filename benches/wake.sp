@@ -1,0 +1,62 @@
+wake: pd released at two clock phases, time until the output samples hold within 0.1%
+.include spice/pga.spice
+.include spice/bench_parts.spice
+.include benches/include/amplify.spice
+
+* pd falls at tpd; the worst phase is searched over two runs below:
+* just after a rising edge (the p2 is lost) and just after a falling edge
+.param tpd=1005n
+vclk clksrc 0 PULSE(0 {vdd} 200n 1n 1n 199n {tper})
+rclk clksrc clk 1k
+vpd pdsrc 0 PWL(0 {vdd} {tpd} {vdd} {tpd+1n} 0)
+rpd pdsrc pd 1k
+rg1 g1 vdd 1k
+rg0 g0 vss 1k
+
+* Input: +0.1 V differential 5 ns into every p2, so that every sample
+* should read 0.4 V
+.param dv=0.1
+vinp inpsrc 0 PULSE({vcm} {vcm+dv/2} 205n 1n 1n 194n {tper})
+vinn innsrc 0 PULSE({vcm} {vcm-dv/2} 205n 1n 1n 194n {tper})
+rinp inpsrc inp 1k
+rinn innsrc inn 1k
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+let worst = 0
+foreach release 605n 805n
+  alterparam tpd = $release
+  reset
+  tran 0.5n 5.22u 0 1n
+  let vd = v(outp) - v(outn)
+
+  * Sample every p2; the last sample is taken as the settled value
+  meas tran final find vd at=5198n
+  let band = abs(0.001 * final)
+  let first_good = 5.198e-6
+  let k = 12
+  let held = 1
+  while k >= 1
+    let at = 400e-9 * k - 2e-9
+    meas tran sample find vd at=$&at
+    if abs(sample - final) > band
+      let held = 0
+    end
+    if held
+      let first_good = at
+    end
+    let k = k - 1
+  end
+  let released = $release
+  let wake_here = (first_good - released) * 1e6
+  echo "wake_us_release_$release = $&wake_here"
+  if wake_here > worst
+    let worst = wake_here
+  end
+  setplot const
+end
+let wake_us = worst
+echo "wake_us = $&wake_us"
+.endc
+.end

@@ -1,0 +1,263 @@
+# Trim bench: offset search with the trim logic in d_cosim, then offset at gain 4
+#
+# Runs once for each corner and mismatch sample. At a corner other than tt
+# it first repeats the search at tt with the same sample, so that the code
+# trimmed at typical can be applied here.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require measure
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_SEED SIGNOFF_VCM} {
+    if {![info exists env($name)]} { puts stderr "trim: $name is not set"; exit 1 }
+}
+set dir $env(SIGNOFF_DIR)
+set corner $env(SIGNOFF_CORNER)
+set vdd $env(SIGNOFF_VDD)
+set period 400e-9
+
+# Read a file whole
+proc slurp {path} {
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+# Write a file whole
+proc spit {path text} {
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+}
+
+# Compile the logic for d_cosim
+puts "trim: compiling rtl/pga_trim.sv for d_cosim"
+set vvp [file join $dir pga_trim.vvp]
+if {[catch {exec iverilog -g2012 -o $vvp [file join $root rtl pga_trim.sv] 2>@1} message]} {
+    puts stderr "trim: iverilog failed: $message"
+    exit 1
+}
+
+# The same sample's header at the typical corner
+proc typical_header {text} {
+    set rules {
+        {parameters_fet_\w+\.spice} parameters_fet_tt.spice
+        {parameters_res_\w+\.spice} parameters_res_nom.spice
+        {parameters_cap_\w+\.spice} parameters_cap_nom.spice
+        {corners/\w+\.spice} corners/tt.spice
+        {corners/\w+/specialized_cells} corners/tt/specialized_cells
+        {rescap/res_\w+?__cap_[a-z]+} rescap/res_typical__cap_typical
+        {(?n)^\.temp .*$} {.temp 27}
+        {(?n)^\.param vdd=.*$} {.param vdd=1.8}
+    }
+    foreach {pattern replacement} $rules {
+        if {![regsub -all $pattern $text $replacement text]} {
+            error "trim: the header has no line for $pattern"
+        }
+    }
+    return $text
+}
+
+# A piecewise-linear logic level: a list of {time level} changes in time
+# order, 1 ns edges; a change at time zero sets the starting level
+proc logic_pwl {changes vdd} {
+    set start 0
+    foreach {at value} $changes {
+        if {$at <= 0} { set start $value }
+    }
+    set level $start
+    set points [list 0 [expr {$start * $vdd}]]
+    foreach {at value} $changes {
+        if {$at <= 0} continue
+        lappend points [format %.6gn [expr {$at * 1e9}]] [expr {$level * $vdd}]
+        lappend points [format %.6gn [expr {$at * 1e9 + 1}]] [expr {$value * $vdd}]
+        set level $value
+    }
+    return "PWL([join $points])"
+}
+
+# Rising edge of clk that opens the p2 of period k
+proc p2_start {k} { return [expr {$k * 400e-9 + 200e-9}] }
+
+# Write and run one deck. Inputs hold a schedule of the periods; the deck
+# writes its raw file and the code pins at the end.
+proc run_deck {name header schedule} {
+    global root dir vdd vvp env
+    set deck [file join $dir $name.sp]
+    set raw [file join $dir $name.raw]
+    set log [file join $dir $name.log]
+    file delete -force $raw
+
+    set code_changes [dict get $schedule code_in]
+    set body [slurp [file join $root benches include trim_deck.spice]]
+    set stimulus ""
+    append stimulus "vtrimsrc trimsrc 0 [logic_pwl [dict get $schedule trim] $vdd]\n"
+    append stimulus "vloadsrc loadsrc 0 [logic_pwl [dict get $schedule code_load] $vdd]\n"
+    append stimulus "vinpsrc inpsrc 0 [dict get $schedule inp]\n"
+    append stimulus "vinnsrc innsrc 0 [dict get $schedule inn]\n"
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        set changes {}
+        foreach {at code} $code_changes { lappend changes $at [expr {($code >> $bit) & 1}] }
+        append stimulus "vci${bit}src ci${bit}src 0 [logic_pwl $changes $vdd]\n"
+    }
+    set stop [dict get $schedule stop]
+    set text "trim $name: offset search with the trim logic in d_cosim\n"
+    append text [slurp $header] "\n"
+    append text ".include $env(SIGNOFF_NETLIST)\n"
+    append text ".include [file join $root spice pga.spice]\n"
+    append text ".include [file join $root spice bench_parts.spice]\n"
+    append text ".include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
+    append text ".model trim_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]\n"
+    append text [string map [list @STIMULUS@ $stimulus @STOP@ $stop @RAW@ $raw] $body]
+    spit $deck $text
+
+    puts "trim: running $name"
+    set start [clock milliseconds]
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        puts stderr "trim: ngspice failed on $name: [lindex [split $message \n] 0]; see $log"
+        exit 1
+    }
+    puts [format "trim: %s took %.1f s" $name [expr {([clock milliseconds] - $start) / 1000.0}]]
+    if {[regexp -line {^.*[Ee]rror.*$} [slurp $log] line]} {
+        puts stderr "trim: ngspice reported on $name: $line"
+        exit 1
+    }
+    return [measure::raw::read $raw]
+}
+
+# Code held on the pins at a time, read from the buffered code outputs
+proc code_at {raw at vdd} {
+    set times [measure::raw::vector $raw time]
+    set code 0
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        set level [measure::value_at $times [measure::raw::vector $raw v(code$bit)] $at]
+        set code [expr {($code << 1) | ($level > $vdd / 2)}]
+    }
+    return $code
+}
+
+# Output sample of period k, at the end of its p2
+proc sample {raw k} {
+    set times [measure::raw::vector $raw time]
+    set at [expr {($k + 1) * 400e-9 - 2e-9}]
+    return [measure::value_at $times [measure::difference $raw v(outp) v(outn)] $at]
+}
+
+# Output common mode off vcm at the end of the p2 of period k
+proc common_mode {raw k} {
+    set times [measure::raw::vector $raw time]
+    set at [expr {($k + 1) * 400e-9 - 2e-9}]
+    set p [measure::value_at $times [measure::raw::vector $raw v(outp)] $at]
+    set n [measure::value_at $times [measure::raw::vector $raw v(outn)] $at]
+    set c [measure::value_at $times [measure::raw::vector $raw v(vcm)] $at]
+    return [expr {($p + $n) / 2 - $c}]
+}
+
+# Time the trim logic raised done
+proc done_time {raw vdd} {
+    set times [measure::raw::vector $raw time]
+    return [measure::crossing $times [measure::raw::vector $raw v(done)] [expr {$vdd / 2}] rise 0]
+}
+
+# Input in p2 of given periods, differential about vcm, 5 ns into the phase
+proc input_pwl {steps sign} {
+    global env
+    set vcm $env(SIGNOFF_VCM)
+    set points [list 0 $vcm]
+    foreach {k dv} $steps {
+        set on [expr {[p2_start $k] * 1e9 + 5}]
+        set off [expr {[p2_start $k] * 1e9 + 205}]
+        set level [expr {$vcm + $sign * $dv / 2.0}]
+        lappend points ${on}n $vcm [expr {$on + 1}]n $level ${off}n $level [expr {$off + 1}]n $vcm
+    }
+    return "PWL([join $points])"
+}
+
+# Schedule: wake in periods 0 and 1, untrimmed offset in 2 and 3, trim
+# request at 1.65 us, search done before period 23; then the trimmed
+# offset (23), both swing ends at gain 4 (24, 25), the typical code (27),
+# code 0 (29) and code 31 (31)
+set fs 0.125
+set search_only [dict create trim {1.65e-6 1 2.2e-6 0} code_load {} code_in {0 0} \
+    inp [input_pwl {} 1] inn [input_pwl {} -1] stop 9.3e-6]
+
+# Repeat the search at tt for the code trimmed at typical
+if {$corner ne "tt"} {
+    set header_tt [file join $dir header_tt.spice]
+    if {[catch {spit $header_tt [typical_header [slurp $env(SIGNOFF_HEADER)]]} message]} {
+        puts stderr $message
+        exit 1
+    }
+    set saved_vdd $vdd
+    set vdd 1.8
+    set raw_tt [run_deck search_tt $header_tt $search_only]
+    set vdd $saved_vdd
+    set code_tt [code_at $raw_tt 9.2e-6 1.8]
+    if {[catch {done_time $raw_tt 1.8} done_tt]} {
+        puts stderr "trim: the search at tt never finished"
+        exit 1
+    }
+    puts "trim_code_tt = $code_tt"
+}
+
+set loads {}
+set codes {0 0}
+if {$corner ne "tt"} {
+    lappend loads [expr {[p2_start 26] - 100e-9}] 1 [expr {[p2_start 26] + 100e-9}] 0
+    lappend codes [expr {[p2_start 26] - 150e-9}] $code_tt
+}
+lappend loads [expr {[p2_start 28] - 100e-9}] 1 [expr {[p2_start 28] + 100e-9}] 0
+lappend codes [expr {[p2_start 28] - 150e-9}] 0
+lappend loads [expr {[p2_start 30] - 100e-9}] 1 [expr {[p2_start 30] + 100e-9}] 0
+lappend codes [expr {[p2_start 30] - 150e-9}] 31
+set full [dict create trim {1.65e-6 1 2.2e-6 0} code_load $loads code_in $codes \
+    inp [input_pwl [list 24 $fs 25 -$fs] 1] inn [input_pwl [list 24 $fs 25 -$fs] -1] stop 12.8e-6]
+set raw [run_deck trim $env(SIGNOFF_HEADER) $full]
+
+# Check the search finished before the trimmed offset is read
+if {[catch {done_time $raw $vdd} done]} {
+    puts stderr "trim: the search never finished"
+    exit 1
+}
+if {$done > [p2_start 23] - 200e-9} {
+    puts stderr "trim: the search finished at $done, too late for period 23"
+    exit 1
+}
+set code [code_at $raw [p2_start 23] $vdd]
+puts [format "trim: search done at %.2f us, code %d" [expr {$done * 1e6}] $code]
+puts "trim_code = $code"
+
+# Offsets at gain 4, referred to the input
+set untrimmed [expr {([sample $raw 2] + [sample $raw 3]) / 2 / 4}]
+set trimmed [expr {[sample $raw 23] / 4}]
+set typical [expr {[sample $raw 27] / 4}]
+puts [format "untrimmed_mv = %.4f" [expr {abs($untrimmed) * 1e3}]]
+puts [format "offset_mv = %.4f" [expr {abs($trimmed) * 1e3}]]
+puts [format "typcode_offset_mv = %.4f" [expr {abs($typical) * 1e3}]]
+puts [format "offset_signed_mv = %.4f" [expr {$trimmed * 1e3}]]
+
+# Gain error toward each swing end, about the trimmed offset
+set output_offset [sample $raw 23]
+set high [expr {([sample $raw 24] - $output_offset) / (4 * $fs) - 1}]
+set low [expr {([sample $raw 25] - $output_offset) / (-4 * $fs) - 1}]
+puts [format "gain_err_high_pct = %.4f" [expr {$high * 100}]]
+puts [format "gain_err_low_pct = %.4f" [expr {$low * 100}]]
+puts [format "gain_err_ends_pct = %.4f" [expr {max(abs($high), abs($low)) * 100}]]
+set cm [measure::worst_magnitude [list [common_mode $raw 24] [common_mode $raw 25]]]
+puts [format "cm_excursion_mv = %.3f" [expr {abs($cm) * 1e3}]]
+
+# Reach of the DAC in this sample, referred to the OTA input: the noise
+# gain comes from the output step between codes 0 and 31, which spans 31
+# LSB of vcm/1008 at the OTA input by design
+set at_zero [sample $raw 29]
+set at_full [sample $raw 31]
+set lsb [expr {$env(SIGNOFF_VCM) / 1008.0}]
+set noise_gain [expr {($at_zero - $at_full) / (31 * $lsb)}]
+if {$noise_gain <= 0} {
+    puts stderr "trim: codes 0 and 31 give no step at the output ($at_zero, $at_full)"
+    exit 1
+}
+puts [format "noise_gain = %.3f" $noise_gain]
+set reach [expr {min($at_zero, -$at_full) / $noise_gain}]
+puts [format "reach_margin_mv = %.4f" [expr {$reach * 1e3}]]
