@@ -6,13 +6,15 @@ LEAVES  := pga_core pga_bias pga_sc pga_comp
 SUBS    := pga_ota pga_cmfb pga_trimdac
 CELLS   := $(SUBS) $(LEAVES)
 TCLSH   ?= tclsh
+CONFIG  := signoff/nookgain.toml
+BENCHES := pga gain settle trimdac loop wake supply pdcur startup noise trim
 
 SCHEMATICS := $(patsubst %.tcl,%.sch,$(wildcard $(foreach c,$(CELLS),cells/$(c).tcl)))
 NETLISTS   := $(foreach c,$(LEAVES),$(BUILD)/sim/$(c).spice)
 
-.PHONY: all schematics netlists clean
+.PHONY: all schematics netlists logic test typical signoff check-schematics clean
 
-all: netlists
+all: netlists logic
 
 # Schematics are typed out from the device lists
 schematics: $(SCHEMATICS)
@@ -23,15 +25,48 @@ cells/pga_trimdac.tcl: tools/gen_trimdac.tcl
 cells/%.sch cells/%.sym: cells/%.tcl tools/schgen.tcl
 	$(TCLSH) tools/schgen.tcl $<
 
+cells/pga_core.sch: $(foreach c,$(SUBS),cells/$(c).sym)
+
+# The committed schematics must equal what their device lists type out
+check-schematics:
+	$(TCLSH) tools/gen_trimdac.tcl > $(BUILD)/pga_trimdac.tcl
+	cmp $(BUILD)/pga_trimdac.tcl cells/pga_trimdac.tcl
+	for c in $(CELLS); do $(TCLSH) tools/schgen.tcl cells/$$c.tcl || exit 1; done
+	git diff --exit-code -- cells
+
 # Leaf netlists for simulation and LVS
 netlists: $(NETLISTS)
 
-$(BUILD)/sim/pga_core.spice: cells/pga_core.sch $(foreach c,$(SUBS),cells/$(c).sch)
+$(BUILD)/sim/pga_core.spice: cells/pga_core.sch $(foreach c,$(SUBS),cells/$(c).sch cells/$(c).tcl)
 
 $(BUILD)/sim/%.spice: cells/%.sch cells/%.tcl tools/netlist.tcl
 	$(TCLSH) tools/netlist.tcl $* $(BUILD)
 
+# Trim logic: gate-level netlist of kit cells and its SPICE
+logic: $(BUILD)/logic/pga_trim.spice $(BUILD)/logic/pga_trim.vvp
+
+$(BUILD)/logic/pga_trim.v: rtl/pga_trim.sv logic/synth.tcl
+	BUILD=$(BUILD) TMPDIR=/tmp yosys -q -c logic/synth.tcl
+
+$(BUILD)/logic/pga_trim.spice: $(BUILD)/logic/pga_trim.v logic/netlist_spice.tcl
+	$(TCLSH) logic/netlist_spice.tcl $< $@
+
+$(BUILD)/logic/pga_trim.vvp: rtl/pga_trim.sv
+	mkdir -p $(BUILD)/logic
+	iverilog -g2012 -o $@ $<
+
+# Extractor tests
+test:
+	$(TCLSH) tests/all.tcl
+
+# The whole amplifier at typical, nominal sample: prints every bench's figures
+typical: all
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out $(BUILD)/typical
+	cat $(BUILD)/typical/spec/table.md
+
+# Sign-off, every check
+signoff: all
+	signoff run $(CONFIG)
+
 clean:
 	rm -rf $(BUILD)
-
-cells/pga_core.sch: $(foreach c,$(SUBS),cells/$(c).sym)

@@ -28,10 +28,12 @@ puts "dev nfet_01v8 MFOOT {D foot G pd_b S vss B vss} {W 2 L 0.15} \"opens the d
 puts "dev nfet_01v8 MPDN {D pd_b G pd S vss B vss} {W 0.42 L 0.15} \"pd inverter\""
 puts "dev pfet_01v8 MPDP {D pd_b G pd S vdd B vdd} {W 0.84 L 0.15} \"pd inverter\""
 
-# Gate switch: a CMOS pass gate from a reference to a cell gate
+# Gate switch from a reference to a cell gate: a native NMOS, because at
+# 0.8 V and ss_cold a regular pass gate is all but off and leaves the cell
+# gates floating, so that every swing of the folding nodes kicks them and
+# the output settles for hundreds of ns
 proc pass_gate {name from to on on_b note} {
-    puts "dev nfet_01v8 MN$name {D $to G $on S $from B vss} {W 0.42 L 0.15} \"$note\""
-    puts "dev pfet_01v8 MP$name {D $to G $on_b S $from B vdd} {W 0.42 L 0.15} \"$note\""
+    puts "dev nfet_03v3_nvt MN$name {D $to G $on S $from B vss} {W 1 L 0.5} \"$note\""
 }
 
 # Binary cells: bit high steers the fold_p device harder, lowering outp - outn
