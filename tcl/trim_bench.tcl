@@ -47,7 +47,7 @@ proc typical_header {text} {
         {parameters_cap_\w+\.spice} parameters_cap_nom.spice
         {corners/\w+\.spice} corners/tt.spice
         {corners/\w+/specialized_cells} corners/tt/specialized_cells
-        {rescap/res_\w+?__cap_[a-z]+} rescap/res_typical__cap_typical
+        {rescap/res_[a-z]+__cap_[a-z]+} rescap/res_typical__cap_typical
         {(?n)^\.temp .*$} {.temp 27}
         {(?n)^\.param vdd=.*$} {.param vdd=1.8}
     }
