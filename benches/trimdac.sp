@@ -1,4 +1,4 @@
-trimdac: trim DAC codes 0 to 31 on the OTA in a unity-gain loop, steps referred to the OTA input
+trimdac: trim DAC codes 0 to 31 on the OTA in a unity-gain loop at input common mode vcm, steps referred to the OTA input
 .include spice/bench_parts.spice
 
 * Supply and references
@@ -23,10 +23,14 @@ rc1 c1src code1 1k
 rc0 c0src code0 1k
 rsearch search vss 1k
 
-* The OTA as a unity-gain buffer: each output back to the opposite input,
-* so the output difference is the input-referred offset that the DAC sets
+* The OTA in a unity-gain loop whose feedback holds its input common mode
+* at vcm, as the switched-capacitor network does in the amplifier: the
+* differential output goes back to the inputs with negative sign, so the
+* output difference is the input-referred offset that the DAC sets
+bxp xp 0 v={vcm} - (v(outp) - v(outn)) / 2
+bxn xn 0 v={vcm} + (v(outp) - v(outn)) / 2
 xbias vdd vss pd vbn vbnc vbp vbpc pga_bias
-xcore vdd vss outn outp outp outn vcm pd vbn vbnc vbp vbpc
+xcore vdd vss xp xn outp outn vcm pd vbn vbnc vbp vbpc
 + code4 code3 code2 code1 code0 search pga_core
 cload_p outp vss 1p
 cload_n outn vss 1p

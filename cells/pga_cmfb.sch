@@ -14,18 +14,18 @@ C {ipin.sym} -300 150 0 0 {name=p6 lab=vbn}
 C {ipin.sym} -300 180 0 0 {name=p7 lab=vbpc}
 C {ipin.sym} -300 210 0 0 {name=p8 lab=pd}
 C {opin.sym} -300 240 0 0 {name=p9 lab=vcmfb}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 0 0 0 {name=MA1 L=0.9 W=2 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 0 0 0 {name=MA1 L=0.9 W=2 nf=1 mult=4 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 20.0 -30.0 0 1 {name=l_MA1_D sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20.0 0.0 0 0 {name=l_MA1_G sig_type=std_logic lab=outp}
 C {lab_pin.sym} 20.0 30.0 0 1 {name=l_MA1_S sig_type=std_logic lab=sa1}
 C {lab_pin.sym} 20.0 0.0 0 1 {name=l_MA1_B sig_type=std_logic lab=vss}
-T {native, gate at 0.55 V still far above threshold} -40 60 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 520 0 0 0 {name=MA2 L=0.9 W=2 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+T {native, gate at 0.55 V still far above threshold; 4 units halve the sense offset} -40 60 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 520 0 0 0 {name=MA2 L=0.9 W=2 nf=1 mult=4 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 540.0 -30.0 0 1 {name=l_MA2_D sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 500.0 0.0 0 0 {name=l_MA2_G sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 540.0 30.0 0 1 {name=l_MA2_S sig_type=std_logic lab=sa2}
 C {lab_pin.sym} 540.0 0.0 0 1 {name=l_MA2_B sig_type=std_logic lab=vss}
-T {native, reference side} 480 60 0 0 0.18 0.18 {}
+T {native, reference side, 4 units as MA1} 480 60 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 0 0 0 {name=RA1 W=0.35 L=12 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1040.0 30.0 0 1 {name=l_RA1_M sig_type=std_logic lab=taila}
 C {lab_pin.sym} 1040.0 -30.0 0 1 {name=l_RA1_P sig_type=std_logic lab=sa1}
@@ -42,18 +42,18 @@ C {lab_pin.sym} 2060.0 0.0 0 0 {name=l_MTA_G sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2100.0 30.0 0 1 {name=l_MTA_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2100.0 0.0 0 1 {name=l_MTA_B sig_type=std_logic lab=vss}
 T {tail, 10 units} 2040 60 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 220 0 0 {name=MB1 L=0.9 W=2 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 220 0 0 {name=MB1 L=0.9 W=2 nf=1 mult=4 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 20.0 190.0 0 1 {name=l_MB1_D sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20.0 220.0 0 0 {name=l_MB1_G sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20.0 250.0 0 1 {name=l_MB1_S sig_type=std_logic lab=sb1}
 C {lab_pin.sym} 20.0 220.0 0 1 {name=l_MB1_B sig_type=std_logic lab=vss}
-T {native} -40 280 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 520 220 0 0 {name=MB2 L=0.9 W=2 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+T {native, 4 units as MA1} -40 280 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 520 220 0 0 {name=MB2 L=0.9 W=2 nf=1 mult=4 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 540.0 190.0 0 1 {name=l_MB2_D sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 500.0 220.0 0 0 {name=l_MB2_G sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 540.0 250.0 0 1 {name=l_MB2_S sig_type=std_logic lab=sb2}
 C {lab_pin.sym} 540.0 220.0 0 1 {name=l_MB2_B sig_type=std_logic lab=vss}
-T {native, reference side} 480 280 0 0 0.18 0.18 {}
+T {native, reference side, 4 units as MA1} 480 280 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 220 0 0 {name=RB1 W=0.35 L=12 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1040.0 250.0 0 1 {name=l_RB1_M sig_type=std_logic lab=tailb}
 C {lab_pin.sym} 1040.0 190.0 0 1 {name=l_RB1_P sig_type=std_logic lab=sb1}
@@ -70,12 +70,12 @@ C {lab_pin.sym} 2060.0 220.0 0 0 {name=l_MTB_G sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2100.0 250.0 0 1 {name=l_MTB_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2100.0 220.0 0 1 {name=l_MTB_B sig_type=std_logic lab=vss}
 T {tail, 10 units} 2040 280 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 440 0 0 {name=MD L=0.5 W=1 nf=1 mult=10 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 440 0 0 {name=MD L=1 W=1 nf=1 mult=10 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20.0 470.0 0 1 {name=l_MD_D sig_type=std_logic lab=diode_drain}
 C {lab_pin.sym} -20.0 440.0 0 0 {name=l_MD_G sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 20.0 410.0 0 1 {name=l_MD_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20.0 440.0 0 1 {name=l_MD_B sig_type=std_logic lab=vdd}
-T {LVT diode keeps vcmfb above 0.85 V at ss_cold} -40 500 0 0 0.18 0.18 {}
+T {LVT diode keeps vcmfb near 0.79 V at ss_cold; L 1 as the sources it mirrors into} -40 500 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 440 0 0 {name=MDC L=1 W=2 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540.0 470.0 0 1 {name=l_MDC_D sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 500.0 440.0 0 0 {name=l_MDC_G sig_type=std_logic lab=vbpc}

@@ -11,21 +11,21 @@ port pd in
 port vcmfb out
 
 # Sense pairs, native and degenerated for a linear range past 0.3 V at ss_cold
-dev nfet_03v3_nvt MA1 {D vdd G outp S sa1 B vss} {W 2 L 0.9} "native, gate at 0.55 V still far above threshold"
-dev nfet_03v3_nvt MA2 {D vcmfb G vcm S sa2 B vss} {W 2 L 0.9} "native, reference side"
+dev nfet_03v3_nvt MA1 {D vdd G outp S sa1 B vss} {W 2 L 0.9 mult 4} "native, gate at 0.55 V still far above threshold; 4 units halve the sense offset"
+dev nfet_03v3_nvt MA2 {D vcmfb G vcm S sa2 B vss} {W 2 L 0.9 mult 4} "native, reference side, 4 units as MA1"
 dev res_high_po_0p35 RA1 {P sa1 M taila B vss} {L 12} "degeneration, stretches the linear range"
 dev res_high_po_0p35 RA2 {P sa2 M taila B vss} {L 12} "degeneration"
 dev nfet_01v8 MTA {D taila G vbn S vss B vss} {W 2 L 1 mult 10} "tail, 10 units"
-dev nfet_03v3_nvt MB1 {D vdd G outn S sb1 B vss} {W 2 L 0.9} "native"
-dev nfet_03v3_nvt MB2 {D vcmfb G vcm S sb2 B vss} {W 2 L 0.9} "native, reference side"
+dev nfet_03v3_nvt MB1 {D vdd G outn S sb1 B vss} {W 2 L 0.9 mult 4} "native, 4 units as MA1"
+dev nfet_03v3_nvt MB2 {D vcmfb G vcm S sb2 B vss} {W 2 L 0.9 mult 4} "native, reference side, 4 units as MA1"
 dev res_high_po_0p35 RB1 {P sb1 M tailb B vss} {L 12} "degeneration"
 dev res_high_po_0p35 RB2 {P sb2 M tailb B vss} {L 12} "degeneration"
 dev nfet_01v8 MTB {D tailb G vbn S vss B vss} {W 2 L 1 mult 10} "tail, 10 units"
 
 # Diode load, mirrored into the common-mode part of the folding sources
 # The diode's drain sits on a cascode biased like the OTA's, so that it sees
-# the folding node's voltage and the mirror ratio holds despite the short L
-dev pfet_01v8_lvt MD {D diode_drain G vcmfb S vdd B vdd} {W 1 L 0.5 mult 10} "LVT diode keeps vcmfb above 0.85 V at ss_cold"
+# the folding node's voltage and the mirror ratio holds
+dev pfet_01v8_lvt MD {D diode_drain G vcmfb S vdd B vdd} {W 1 L 1 mult 10} "LVT diode keeps vcmfb near 0.79 V at ss_cold; L 1 as the sources it mirrors into"
 dev pfet_01v8 MDC {D vcmfb G vbpc S diode_drain B vdd} {W 2 L 1 mult 10} "OTA's PMOS cascode unit, 10 of them at the diode's current"
 
 # Feed-forward capacitors: the output common mode reaches vcmfb directly at

@@ -36,25 +36,25 @@ C {lab_pin.sym} 1020.0 0.0 0 0 {name=l_MT_G sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1060.0 30.0 0 1 {name=l_MT_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060.0 0.0 0 1 {name=l_MT_B sig_type=std_logic lab=vss}
 T {tail I0, 42 unit tails, Vdsat under 0.12 V at ss_cold} 1000 60 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 0 0 0 {name=MFP L=1 W=1 nf=1 mult=21 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 0 0 0 {name=MFP L=1 W=1 nf=1 mult=24 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580.0 30.0 0 1 {name=l_MFP_D sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} 1540.0 0.0 0 0 {name=l_MFP_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1580.0 -30.0 0 1 {name=l_MFP_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580.0 0.0 0 1 {name=l_MFP_B sig_type=std_logic lab=vdd}
-T {fixed folding source, 21 units} 1520 60 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 0 0 0 {name=MFN L=1 W=1 nf=1 mult=21 model=pfet_01v8 spiceprefix=X}
+T {fixed folding source, 24 units centre the output common mode at tt} 1520 60 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 0 0 0 {name=MFN L=1 W=1 nf=1 mult=24 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2100.0 30.0 0 1 {name=l_MFN_D sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} 2060.0 0.0 0 0 {name=l_MFN_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2100.0 -30.0 0 1 {name=l_MFN_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100.0 0.0 0 1 {name=l_MFN_B sig_type=std_logic lab=vdd}
-T {fixed folding source, 21 units} 2040 60 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 220 0 0 {name=MCMP L=0.5 W=1 nf=1 mult=55 model=pfet_01v8_lvt spiceprefix=X}
+T {fixed folding source, 24 units} 2040 60 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 220 0 0 {name=MCMP L=1 W=1 nf=1 mult=55 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20.0 250.0 0 1 {name=l_MCMP_D sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} -20.0 220.0 0 0 {name=l_MCMP_G sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 20.0 190.0 0 1 {name=l_MCMP_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20.0 220.0 0 1 {name=l_MCMP_B sig_type=std_logic lab=vdd}
-T {common-mode part, 5.5 times the CMFB diode} -40 280 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 220 0 0 {name=MCMN L=0.5 W=1 nf=1 mult=55 model=pfet_01v8_lvt spiceprefix=X}
+T {common-mode part, 5.5 times the CMFB diode; L 1 trades matching against the vcmfb pole} -40 280 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 220 0 0 {name=MCMN L=1 W=1 nf=1 mult=55 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540.0 250.0 0 1 {name=l_MCMN_D sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} 500.0 220.0 0 0 {name=l_MCMN_G sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 540.0 190.0 0 1 {name=l_MCMN_S sig_type=std_logic lab=vdd}

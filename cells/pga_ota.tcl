@@ -20,10 +20,10 @@ dev nfet_01v8_lvt M2 {D fold_p G xn S tail B vss} {W 1.26 L 0.5 mult 42} "input,
 dev nfet_01v8 MT {D tail G vbn S vss B vss} {W 2 L 1 mult 42} "tail I0, 42 unit tails, Vdsat under 0.12 V at ss_cold"
 
 # Folding sources, fixed part and common-mode part
-dev pfet_01v8 MFP {D fold_p G vbp S vdd B vdd} {W 1 L 1 mult 21} "fixed folding source, 21 units"
-dev pfet_01v8 MFN {D fold_n G vbp S vdd B vdd} {W 1 L 1 mult 21} "fixed folding source, 21 units"
-dev pfet_01v8_lvt MCMP {D fold_p G vcmfb S vdd B vdd} {W 1 L 0.5 mult 55} "common-mode part, 5.5 times the CMFB diode"
-dev pfet_01v8_lvt MCMN {D fold_n G vcmfb S vdd B vdd} {W 1 L 0.5 mult 55} "common-mode part, 5.5 times the CMFB diode"
+dev pfet_01v8 MFP {D fold_p G vbp S vdd B vdd} {W 1 L 1 mult 24} "fixed folding source, 24 units centre the output common mode at tt"
+dev pfet_01v8 MFN {D fold_n G vbp S vdd B vdd} {W 1 L 1 mult 24} "fixed folding source, 24 units"
+dev pfet_01v8_lvt MCMP {D fold_p G vcmfb S vdd B vdd} {W 1 L 1 mult 55} "common-mode part, 5.5 times the CMFB diode; L 1 trades matching against the vcmfb pole"
+dev pfet_01v8_lvt MCMN {D fold_n G vcmfb S vdd B vdd} {W 1 L 1 mult 55} "common-mode part, 5.5 times the CMFB diode"
 
 # Cascodes
 dev pfet_01v8 MCPP {D outp G vbpc S fold_p B vdd} {W 2 L 1 mult 42} "PMOS cascode I0, short for the folding pole"

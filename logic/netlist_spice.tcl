@@ -1,9 +1,4 @@
 # Gate-level netlist to SPICE
-#
-# Types out the synthesised trim logic (build/logic/pga_trim.v) as a SPICE
-# subcircuit of the kit's sky130_fd_sc_hd cells, pins in the kit's order,
-# for the transistor-level benches. Buses become name0, name1 and so on.
-# Usage: tclsh logic/netlist_spice.tcl build/logic/pga_trim.v build/logic/pga_trim.spice
 
 lassign $argv source target
 set kit_spice [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]

@@ -1,7 +1,4 @@
 # Trim logic synthesis
-#
-# Maps rtl/pga_trim.sv onto the kit's sky130_fd_sc_hd cells with the typical
-# Liberty. Run as: yosys -c logic/synth.tcl
 
 yosys -import
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib

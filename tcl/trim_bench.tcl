@@ -1,8 +1,4 @@
-# Trim bench: offset search with the trim logic in d_cosim, then offset at gain 4
-#
-# Runs once for each corner and mismatch sample. At a corner other than tt
-# it first repeats the search at tt with the same sample, so that the code
-# trimmed at typical can be applied here.
+# Trim bench
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
@@ -182,7 +178,8 @@ set fs 0.125
 set search_only [dict create trim {1.65e-6 1 2.2e-6 0} code_load {} code_in {0 0} \
     inp [input_pwl {} 1] inn [input_pwl {} -1] stop 9.3e-6]
 
-# Repeat the search at tt for the code trimmed at typical
+# Repeat the search at tt with the same mismatch sample, for the code
+# trimmed at typical
 if {$corner ne "tt"} {
     set header_tt [file join $dir header_tt.spice]
     if {[catch {spit $header_tt [typical_header [slurp $env(SIGNOFF_HEADER)]]} message]} {

@@ -1,9 +1,4 @@
 # Trim DAC device list
-#
-# Types out cells/pga_trimdac.tcl: five binary cells and the search cell,
-# each of the input pair's own unit finger and unit tail, their gate
-# switches, and the 48-unit reference divider on vcm.
-# Usage: tclsh tools/gen_trimdac.tcl > cells/pga_trimdac.tcl
 
 puts "# Trim DAC at the folding nodes"
 puts "# Typed out by tools/gen_trimdac.tcl; edit that script, not this file."

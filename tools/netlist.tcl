@@ -1,10 +1,7 @@
 # Cell netlists
-#
-# Netlists one leaf twice with xschem: once for simulation, with junction
-# areas and the estimated wire loads of cells/NAME.tcl inside the leaf's own
-# subcircuit, and once for LVS, with neither.
-# Usage: tclsh tools/netlist.tcl NAME BUILD_DIR
 
+# Netlist the leaf twice: for simulation, with junction areas and the
+# estimated wire loads, and for LVS, with neither
 lassign $argv name build
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cells [file join $root cells]

@@ -1,11 +1,5 @@
 # Schematic writer
-#
-# Types out an xschem schematic and its symbol from a cell's device list
-# (cells/NAME.tcl). Every terminal is tied to its net by a label, so the
-# drawing is a placed grid of devices, each with its sizing note beside it.
-# Usage: tclsh tools/schgen.tcl cells/NAME.tcl
 
-set kit_sym sky130_fd_pr
 set pdk_sym_dir [file join $env(PDK_ROOT) sky130A libs.tech xschem sky130_fd_pr]
 set here [file dirname [file normalize [info script]]]
 set cell_dir [file normalize [file join $here .. cells]]
@@ -59,7 +53,8 @@ proc kit_instance {model name attrs} {
     return [list $symbol $body]
 }
 
-# Write the schematic
+# Write the schematic: devices on a grid, every terminal tied to its net by
+# a label, each device's sizing note beside it
 proc write_schematic {} {
     global cell pdk_sym_dir cell_dir
     set name $cell(name)

@@ -28,7 +28,8 @@ Figures
 -------
 
 The runs are the startup bench (benches/startup.sp) and three scratch decks
-outside the project. The scratch decks carry the same loads as the bench: an
+outside the project, made with R10 to R12 at 61 kOhm, before the change
+described under Design failures. The scratch decks carry the same loads as the bench: an
 operating point of the cell (op), a transient with pd pulsed (wake), and a
 transient with pd held high (pd current). Unit currents are those of one NMOS unit with
 its drain at 0.3 V and one PMOS unit with its drain at vdd - 0.35 V. Margins are
@@ -110,3 +111,16 @@ start node 0.3 V below vss, and the chain needed 0.4 to 0.6 us to recharge it
 before the cascode lines began to slew at 3 Iu. The chain is now gated by vss
 and opened by M15, and M18 to M20 move the other lines during the kick, which
 brings wake to 0.14 to 0.18 us.
+
+When the CMFB's LVT folding sources went to L = 1 um (see the pga_core
+notes), their Vdsat rose above that of the fixed PMOS units, and the pga
+bench's saturation row fell to 46.3 mV at ss_cold, under its 50 mV limit.
+R10 to R12 went from 61 to 66 kOhm, which lowers vbpc and gives the folding
+sources 13 mV more. In scratch runs of the pga bench with the longer resistors
+the LVT sources keep 59.7 mV at ss_cold, and M9 stays saturated by 38 mV with
+vbpc at 0.107 V (operating point of the cell, schematic). At the crossing of
+ff, 1.62 V and 85 C the same scratch pga bench gives a worst gain error of
+1.10% (1.07% with 61 kOhm), with the LVT sources 12 mV above Vdsat (-4 mV
+before) and the PMOS cascode 26 mV (41 mV before) at the upper swing end.
+That crossing misses the gain row either way and is listed with the other
+crossings in signoff/pending.

@@ -37,3 +37,12 @@ selection, because every group plate sits on an AC ground and the feedback
 factor is the same at every gain, so the bench refers the output noise to
 the input through four times the measured gain of the selection. It prints
 the selection it found.
+
+Input common mode of the trimdac bench. The bench first closed the OTA as a
+unity-gain buffer with each output tied to the opposite input, so the input
+pair sat at the output common mode rather than at vcm. The DAC's steps,
+referred to the input, then moved with the common-mode error of the corner,
+and the full run after the CMFB's first change missed the trim_lsb row
+(figure not kept). The bench now feeds the output difference back through
+two behavioural sources that hold the input common mode at vcm, as the
+switched-capacitor network does in the amplifier.

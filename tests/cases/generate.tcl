@@ -1,8 +1,4 @@
 # Test raw files
-#
-# Types out the ngspice raw files that tests/measure.test reads: records
-# with a known answer, and broken files that the readers must refuse.
-# Usage: tclsh tests/cases/generate.tcl
 
 set here [file dirname [file normalize [info script]]]
 
