@@ -103,15 +103,34 @@ proc run_deck {name header schedule} {
     append text ".include $env(SIGNOFF_NETLIST)\n"
     append text ".include [file join $root spice pga.spice]\n"
     append text ".include [file join $root spice bench_parts.spice]\n"
-    append text ".include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
-    append text ".model trim_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]\n"
+    append text ".include [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]\n"
+
+    # Name the logic without its folder, because ngspice lowercases the
+    # model line and a folder with capitals would hide the file; ngspice
+    # runs in the run folder, where vvp looks for it
+    append text ".model trim_logic d_cosim simulation=\"ivlng\" sim_args=\[\"[file tail $vvp]\"\]\n"
     append text [string map [list @STIMULUS@ $stimulus @STOP@ $stop @RAW@ $raw] $body]
     spit $deck $text
 
+    # Stop before ngspice when vvp could not find the logic, because the
+    # co-simulation then waits forever instead of failing
+    if {![file exists [file join $dir [file tail $vvp]]] || [file tail $vvp] ne [string tolower [file tail $vvp]]} {
+        puts stderr "trim: the compiled logic [file tail $vvp] is not in $dir under a lowercase name"
+        exit 1
+    }
+
     puts "trim: running $name"
     set start [clock milliseconds]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    if {$failed} {
         puts stderr "trim: ngspice failed on $name: [lindex [split $message \n] 0]; see $log"
+        exit 1
+    }
+    if {[regexp -line {^.*Unable to open input file.*$} [slurp $log] line]} {
+        puts stderr "trim: vvp could not load the logic on $name: $line"
         exit 1
     }
     puts [format "trim: %s took %.1f s" $name [expr {([clock milliseconds] - $start) / 1000.0}]]

@@ -46,3 +46,12 @@ and the full run after the CMFB's first change missed the trim_lsb row
 (figure not kept). The bench now feeds the output difference back through
 two behavioural sources that hold the input common mode at vcm, as the
 switched-capacitor network does in the amplifier.
+
+Logic path in a folder with capitals. The first CI run on a clean clone in a
+temporary folder (/tmp/tmp.bK4Q...) failed every trim sample, and one sample
+never ended. ngspice lowercases the d_cosim model line, so vvp was asked for
+a file that does not exist. It printed "Unable to open input file", the
+search never ran, and in one sample the co-simulation thread and ngspice then
+waited on each other forever. The deck now names the compiled logic by its
+bare file name and ngspice runs in the run folder. The bench stops before
+ngspice if that file is missing, and fails on vvp's message if it appears.
