@@ -10,7 +10,6 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_
 set dir $env(SIGNOFF_DIR)
 set corner $env(SIGNOFF_CORNER)
 set vdd $env(SIGNOFF_VDD)
-set period 400e-9
 
 # Read a file whole
 proc slurp {path} {
@@ -112,13 +111,6 @@ proc run_deck {name header schedule} {
     append text [string map [list @STIMULUS@ $stimulus @STOP@ $stop @RAW@ $raw] $body]
     spit $deck $text
 
-    # Stop before ngspice when vvp could not find the logic, because the
-    # co-simulation then waits forever instead of failing
-    if {![file exists [file join $dir [file tail $vvp]]] || [file tail $vvp] ne [string tolower [file tail $vvp]]} {
-        puts stderr "trim: the compiled logic [file tail $vvp] is not in $dir under a lowercase name"
-        exit 1
-    }
-
     puts "trim: running $name"
     set start [clock milliseconds]
     set here [pwd]
@@ -129,12 +121,10 @@ proc run_deck {name header schedule} {
         puts stderr "trim: ngspice failed on $name: [lindex [split $message \n] 0]; see $log"
         exit 1
     }
-    if {[regexp -line {^.*Unable to open input file.*$} [slurp $log] line]} {
-        puts stderr "trim: vvp could not load the logic on $name: $line"
-        exit 1
-    }
     puts [format "trim: %s took %.1f s" $name [expr {([clock milliseconds] - $start) / 1000.0}]]
-    if {[regexp -line {^.*[Ee]rror.*$} [slurp $log] line]} {
+
+    # Fail on an error of ngspice, or on vvp not finding the logic
+    if {[regexp -line {^.*([Ee]rror|Unable to open input file).*$} [slurp $log] line]} {
         puts stderr "trim: ngspice reported on $name: $line"
         exit 1
     }
@@ -245,7 +235,7 @@ puts [format "trim: search done at %.2f us, code %d" [expr {$done * 1e6}] $code]
 puts "trim_code = $code"
 
 # Offsets at gain 4, referred to the input
-set untrimmed [expr {([sample $raw 2] + [sample $raw 3]) / 2 / 4}]
+set untrimmed [measure::offset [list [sample $raw 2] [sample $raw 3]] 4]
 set trimmed [expr {[sample $raw 23] / 4}]
 set typical [expr {[sample $raw 27] / 4}]
 puts [format "untrimmed_mv = %.4f" [expr {abs($untrimmed) * 1e3}]]

@@ -53,5 +53,5 @@ never ended. ngspice lowercases the d_cosim model line, so vvp was asked for
 a file that does not exist. It printed "Unable to open input file", the
 search never ran, and in one sample the co-simulation thread and ngspice then
 waited on each other forever. The deck now names the compiled logic by its
-bare file name and ngspice runs in the run folder. The bench stops before
-ngspice if that file is missing, and fails on vvp's message if it appears.
+bare file name and ngspice runs in the run folder. The bench fails on vvp's
+message if it appears.
