@@ -145,9 +145,10 @@ run on 8 cores, one trim sample (one ngspice thread with Icarus) ran for
 1.6 minutes at tt and 3.1 to 3.3 minutes at the other corners, where the
 search is first repeated at tt. These are wall times of each sample's
 command with the other samples running beside it, so they bound its CPU
-time from above. The last run of .ci/run on a clean clone with
-an empty HOME took 598 s of wall time on 8 cores, 594 s of it in the spec
-checks of `signoff run`, where the 30 trim samples cost the most. Its
+time from above. The last two runs of .ci/run on a clean clone
+with an empty HOME took 598 s and 708 s of wall time on 8 cores, 594 s and
+703 s of it in the spec checks of `signoff run`, where the 30 trim samples
+cost the most. Their
 figures were the same as those in the table above.
 
 ## Layout of the repository
