@@ -81,6 +81,13 @@ end
 let lsb_mv = 1000 * lsb
 let smallest_step_mv = 1000 * smallest
 let range_mv = 1000 * range
+* Transfer, code by code, about the same midpoint
+let code = 0
+while code < 32
+  let transfer_mv = 1000 * (offsets[code] - zero)
+  echo "transfer_mv_code$&code = $&transfer_mv"
+  let code = code + 1
+end
 let code0_mv = 1000 * (offsets[0] - zero)
 let code31_mv = 1000 * (offsets[31] - zero)
 echo "code0_offset_mv = $&code0_mv"

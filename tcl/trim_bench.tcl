@@ -41,24 +41,6 @@ proc typical_header {text} {
     return $text
 }
 
-# A piecewise-linear logic level: a list of {time level} changes in time
-# order, 1 ns edges; a change at time zero sets the starting level
-proc logic_pwl {changes vdd} {
-    set start 0
-    foreach {at value} $changes {
-        if {$at <= 0} { set start $value }
-    }
-    set level $start
-    set points [list 0 [expr {$start * $vdd}]]
-    foreach {at value} $changes {
-        if {$at <= 0} continue
-        lappend points [format %.6gn [expr {$at * 1e9}]] [expr {$level * $vdd}]
-        lappend points [format %.6gn [expr {$at * 1e9 + 1}]] [expr {$value * $vdd}]
-        set level $value
-    }
-    return "PWL([join $points])"
-}
-
 # Rising edge of clk that opens the p2 of period k
 proc p2_start {k} { return [expr {$k * 400e-9 + 200e-9}] }
 
@@ -74,14 +56,14 @@ proc run_deck {name header schedule} {
     set code_changes [dict get $schedule code_in]
     set body [slurp [file join $root benches include trim_deck.spice]]
     set stimulus ""
-    append stimulus "vtrimsrc trimsrc 0 [logic_pwl [dict get $schedule trim] $vdd]\n"
-    append stimulus "vloadsrc loadsrc 0 [logic_pwl [dict get $schedule code_load] $vdd]\n"
+    append stimulus "vtrimsrc trimsrc 0 [measure::logic_pwl [dict get $schedule trim] $vdd]\n"
+    append stimulus "vloadsrc loadsrc 0 [measure::logic_pwl [dict get $schedule code_load] $vdd]\n"
     append stimulus "vinpsrc inpsrc 0 [dict get $schedule inp]\n"
     append stimulus "vinnsrc innsrc 0 [dict get $schedule inn]\n"
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         set changes {}
         foreach {at code} $code_changes { lappend changes $at [expr {($code >> $bit) & 1}] }
-        append stimulus "vci${bit}src ci${bit}src 0 [logic_pwl $changes $vdd]\n"
+        append stimulus "vci${bit}src ci${bit}src 0 [measure::logic_pwl $changes $vdd]\n"
     }
     set stop [dict get $schedule stop]
     set text "trim $name: offset search with the trim logic in d_cosim\n"
