@@ -12,7 +12,7 @@ BENCHES := pga gain settle trimdac loop wake supply pdcur startup noise trim cou
 SCHEMATICS := $(patsubst %.tcl,%.sch,$(wildcard $(foreach c,$(CELLS),cells/$(c).tcl)))
 NETLISTS   := $(foreach c,$(LEAVES),$(BUILD)/sim/$(c).spice)
 
-.PHONY: all schematics netlists logic layout layout-png test typical signoff check-schematics mismatch crossings clean
+.PHONY: all schematics netlists logic layout layout-png test typical signoff check-schematics mismatch crossings plots clean
 
 all: netlists logic layout
 
@@ -114,6 +114,13 @@ crossings: all
 	echo "Rows at the crossings:"; \
 	grep -E '^row ' $(BUILD)/crossings/crossings.log; \
 	exit $$status
+
+# Datasheet plots: settling, gain error, DAC transfer at typical, and the
+# offsets of the mismatch run that make mismatch left
+MISMATCH_VALUES ?= $(BUILD)/mismatch/spec/values.csv
+plots: all
+	signoff sim $(CONFIG) settle trimdac model --corner tt --samples 0 -j $(JOBS) --out $(BUILD)/plots/sim
+	$(TCLSH) tools/plots.tcl $(BUILD)/plots/sim/spec $(MISMATCH_VALUES) doc/plots
 
 # Sign-off, every check
 signoff: all
