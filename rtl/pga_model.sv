@@ -17,19 +17,20 @@ module pga_model (
     output logic       decision
 );
 
-    // Parameters, typical values until a parameter file is read
-    real gain_error   = -0.00274;  // G (1 + gain_error), the same at every gain
-    real tau_ns       = 10.5;      // closed-loop time constant in p2
-    real slew_v_ns    = 0.055;     // differential output slew limit
-    real noise_gain   = 5.8;       // output offset over OTA input offset
-    real offset       = 0.0;       // OTA input offset at code 10000, search off
-    real lsb          = -0.795e-3; // OTA input offset per code step
-    real search_step  = -0.397e-3; // OTA input offset of the search cell
-    real output_cm    = 0.0;       // output common mode off vcm
-    real ready_ns     = 500.0;     // from pd falling to a biased OTA
-    real p2_delay_ns  = 5.0;       // from clk rising to p2 (S1 opens, non-overlap)
-    real trim_rate    = 0.0;       // open-loop V/ns of output per V at the OTA input
-    real swing        = 1.2;       // largest differential output
+    // Parameters: the model bench's figures at tt on 1c61ff9, until a
+    // parameter file is read
+    real gain_error   = -2.738e-3;  // G (1 + gain_error), the same at every gain
+    real tau_ns       = 13.65;      // closed-loop time constant in p2
+    real slew_v_ns    = 0.0397;     // differential output slew limit
+    real noise_gain   = 5.820;      // output offset over OTA input offset
+    real offset       = -0.391e-3;  // OTA input offset at code 10000, search off
+    real lsb          = -0.787e-3;  // OTA input offset per code step
+    real search_step  = 0.392e-3;   // OTA input offset of the search cell
+    real output_cm    = -9.5e-3;    // output common mode off vcm
+    real ready_ns     = 136.0;      // from pd falling to a biased OTA
+    real p2_delay_ns  = 5.0;        // from clk rising to p2 (S1 opens, non-overlap)
+    real trim_rate    = 0.0;        // open-loop V/ns of output per V at the OTA input
+    real swing        = 1.2;        // largest differential output
 
     localparam real STEP_NS = 0.1;
 
@@ -62,7 +63,8 @@ module pga_model (
             end
             $fclose(file);
         end
-        if (trim_rate == 0.0) trim_rate = 1.0 / (tau_ns * (1.0 / noise_gain));
+        // Open loop, the OTA's unity-gain frequency is the noise gain over tau
+        if (trim_rate == 0.0) trim_rate = noise_gain / tau_ns;
     end
 
     task set_offset(input real volts);
