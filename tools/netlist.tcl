@@ -1,65 +1,75 @@
 # Cell netlists
 
-# Netlist the leaf twice: for simulation, with junction areas and the
-# estimated wire loads, and for LVS, with neither
+# The schematics draw the estimated wire loads as capacitors with
+# lvs_ignore=open, so the simulation netlist holds them and the LVS netlist,
+# written with lvs_ignore set, drops them
 lassign $argv name build
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cells [file join $root cells]
-file mkdir [file join $build sim] [file join $build lvs] [file join $build xschem]
+file mkdir [file join $build sim] [file join $build lvs]
 
 # Run xschem in batch mode
 proc xschem_netlist {root cells name out extra} {
     set xtcl "set undo_type memory; $extra"
     set dir [file dirname $out]
+    file delete $out
     exec xschem --rcfile [file join $root xschemrc] -n -s -q -x --tcl $xtcl \
         -o $dir -N [file tail $out] [file join $cells $name.sch] >@ stdout 2>@ stderr
     if {![file exists $out]} { error "xschem wrote no netlist for $name" }
 }
 
-set plain [file join $build xschem $name.spice]
+proc read_text {path} {
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+# Count the wire loads, the only elements with a bare C prefix
+proc wire_loads {text} {
+    set count 0
+    foreach line [split $text \n] {
+        if {[regexp {^[Cc]\S*\s} $line]} { incr count }
+    }
+    return $count
+}
+
+set sim [file join $build sim $name.spice]
 set lvs [file join $build lvs $name.spice]
-xschem_netlist $root $cells $name $plain "set top_is_subckt 1"
-xschem_netlist $root $cells $name $lvs "set lvs_netlist 1"
+xschem_netlist $root $cells $name $sim "set top_is_subckt 1"
+xschem_netlist $root $cells $name $lvs "set lvs_netlist 1; set lvs_ignore 1"
 
-# Collect the wire loads of every project cell in the netlist
-source [file join $root tools schgen.tcl]
-proc wire_loads {cells name} {
-    source [file join $cells $name.tcl]
-    set loads {}
-    set index 0
-    foreach {net femto} $::cell(wires) {
-        lappend loads "Cwire[incr index] $net vss ${femto}f"
-    }
-    return $loads
-}
-
-# Put them before the end of each cell's own subcircuit
-set fh [open $plain]
-set text [read $fh]
-close $fh
-set out {}
-set current ""
-set placed 0
-set total 0
-foreach line [split $text \n] {
-    if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> subckt]
-            && [file exists [file join $cells $subckt.tcl]]} {
-        set current $subckt
-    }
-    if {$current ne "" && [regexp -nocase {^\.ends} $line]} {
-        set loads [wire_loads $cells $current]
-        if {[llength $loads]} {
-            lappend out "* estimated wire loads"
-            lappend out {*}$loads
-            incr total [llength $loads]
+# Add the loads of a cell still typed out from its device list (pga_sc)
+set legacy [file join $cells $name.tcl]
+if {[file exists $legacy]
+        && [string match "*typed out by tools/schgen.tcl*" [read_text [file join $cells $name.sch]]]} {
+    set list [interp create]
+    $list eval {
+        set loads {}
+        proc wire {net femto} {
+            lappend ::loads "Cwire[expr {[llength $::loads] + 1}] $net vss ${femto}f"
         }
-        if {$current eq $name} { set placed 1 }
-        set current ""
+        foreach verb {cell port dev sub} { proc $verb args {} }
     }
-    lappend out $line
+    $list eval [list source $legacy]
+    set loads [$list eval {set loads}]
+    interp delete $list
+    set out {}
+    set current ""
+    foreach line [split [read_text $sim] \n] {
+        regexp -nocase {^\.subckt\s+(\S+)} $line -> current
+        if {$current eq $name && [regexp -nocase {^\.ends} $line] && [llength $loads]} {
+            lappend out "* estimated wire loads" {*}$loads
+        }
+        lappend out $line
+    }
+    set fh [open $sim w]
+    puts $fh [join $out \n]
+    close $fh
 }
-if {!$placed} { error "no subcircuit $name in $plain" }
-set fh [open [file join $build sim $name.spice] w]
-puts $fh [join $out \n]
-close $fh
-puts "netlisted $name: $total wire loads"
+
+# Check both netlists
+set in_sim [wire_loads [read_text $sim]]
+set in_lvs [wire_loads [read_text $lvs]]
+puts "netlisted $name: $in_sim wire loads for simulation, $in_lvs for LVS"
+if {$in_lvs} { error "$name: wire loads left in the LVS netlist $lvs" }
