@@ -2,44 +2,44 @@
 
 BUILD   := build
 LEAVES  := pga_core pga_bias pga_sc pga_comp
-# sub-schematics of the leaves, typed out before their parents
+# sub-schematics of the core
 SUBS    := pga_ota pga_cmfb pga_trimdac
-CELLS   := $(SUBS) $(LEAVES)
 TCLSH   ?= tclsh
 CONFIG  := signoff/nookgain.toml
 BENCHES := pga gain settle trimdac loop wake supply pdcur startup noise trim coupling
 
-SCHEMATICS := $(patsubst %.tcl,%.sch,$(wildcard $(foreach c,$(CELLS),cells/$(c).tcl)))
-NETLISTS   := $(foreach c,$(LEAVES),$(BUILD)/sim/$(c).spice)
+NETLISTS := $(foreach c,$(LEAVES),$(BUILD)/sim/$(c).spice)
 
-.PHONY: all schematics netlists logic layout layout-png test typical signoff check-schematics mismatch crossings plots clean
+.PHONY: all schematics netlists logic layout layout-png schematic-png test typical signoff check-schematics mismatch crossings plots clean
 
 all: netlists logic layout
 
-# Schematics are typed out from the device lists
-schematics: $(SCHEMATICS)
+# The schematics are the sources, except the trim DAC's, typed out by its
+# script, and pga_sc's, typed out from its device list until it is drawn
+schematics: cells/pga_trimdac.sch cells/pga_sc.sch
 
-cells/pga_trimdac.tcl: tools/gen_trimdac.tcl
-	$(TCLSH) $< > $@
+cells/pga_trimdac.sch cells/pga_trimdac.sym: tools/gen_trimdac.tcl
+	$(TCLSH) tools/gen_trimdac.tcl
 
-cells/%.sch cells/%.sym: cells/%.tcl tools/schgen.tcl
-	$(TCLSH) tools/schgen.tcl $<
+cells/pga_sc.sch cells/pga_sc.sym: cells/pga_sc.tcl tools/schgen.tcl
+	$(TCLSH) tools/schgen.tcl cells/pga_sc.tcl
 
-cells/pga_core.sch: $(foreach c,$(SUBS),cells/$(c).sym)
-
-# The committed schematics must equal what their device lists type out
+# The committed trim DAC must equal what its script types out
 check-schematics:
-	$(TCLSH) tools/gen_trimdac.tcl > $(BUILD)/pga_trimdac.tcl
-	cmp $(BUILD)/pga_trimdac.tcl cells/pga_trimdac.tcl
-	for c in $(CELLS); do $(TCLSH) tools/schgen.tcl cells/$$c.tcl || exit 1; done
-	git diff --exit-code -- cells
+	mkdir -p $(BUILD)/check
+	$(TCLSH) tools/gen_trimdac.tcl $(BUILD)/check
+	cmp $(BUILD)/check/pga_trimdac.sch cells/pga_trimdac.sch
+	cmp $(BUILD)/check/pga_trimdac.sym cells/pga_trimdac.sym
 
 # Leaf netlists for simulation and LVS
 netlists: $(NETLISTS)
 
-$(BUILD)/sim/pga_core.spice: cells/pga_core.sch $(foreach c,$(SUBS),cells/$(c).sch cells/$(c).tcl)
+$(BUILD)/sim/pga_core.spice: $(foreach c,$(SUBS),cells/$(c).sch cells/$(c).sym)
 
-$(BUILD)/sim/%.spice: cells/%.sch cells/%.tcl tools/netlist.tcl
+# pga_sc's wire loads still come from its device list
+$(BUILD)/sim/pga_sc.spice: cells/pga_sc.tcl
+
+$(BUILD)/sim/%.spice: cells/%.sch cells/%.sym tools/netlist.tcl
 	$(TCLSH) tools/netlist.tcl $* $(BUILD)
 
 # Trim logic: gate-level netlist of kit cells and its SPICE
@@ -76,6 +76,16 @@ $(BUILD)/layout/pga_core.sim.spice: $(BUILD)/layout/pga_core.gds layout/extract.
 # Picture of the drawn core for the notes
 layout-png: $(BUILD)/layout/pga_core.gds
 	QT_QPA_PLATFORM=offscreen $(PYTHON_EXE) layout/render.py $< doc/pga_core_layout.png
+
+# Pictures of the core and its analog sub-schematics for the notes
+SCHEMATIC_PNGS := pga_core pga_ota pga_cmfb
+schematic-png:
+	mkdir -p $(BUILD)/png
+	for c in $(SCHEMATIC_PNGS); do \
+		xschem --rcfile xschemrc -q -x --command "xschem print svg $(abspath $(BUILD))/png/$$c.svg 2000 1400; xschem exit closewindow" cells/$$c.sch || exit 1; \
+		test -s $(BUILD)/png/$$c.svg || exit 1; \
+		QT_QPA_PLATFORM=offscreen klayout -z -rd svg=$(BUILD)/png/$$c.svg -rd png=doc/$${c}_schematic.png -r tools/render_schematic.py || exit 1; \
+	done
 
 # Extractor tests
 test:

@@ -1,6 +1,6 @@
 # pga_core layout
 
-# Sizes from the device lists
+# Sizes from the schematics
 set unit_w 1.26
 set unit_l 0.5
 set pair_fingers 42
