@@ -57,7 +57,7 @@ The feed-forward capacitors CFP and CFN (W = L = 5) stand side by side
 above the resistors, with their cells placed at x = -12 um and x = 4 um. A
 cell is 1.86 um wider than its capacitor, so at W = L = 12 the two cells
 are still 2.1 um apart. If they grow, only ``ff_cap`` changes in the
-layout script (with W and L of CFP and CFN in the CMFB's device list), and
+layout script (with W and L of CFP and CFN in the CMFB's schematic), and
 the top edge rises by the growth. Scratch builds with W = L = 7, 8, 10 and 12
 passed DRC and LVS (``signoff run signoff/core.toml --only drc,lvs``), at
 45,500, 45,648, 45,944 and 46,240 um2.
@@ -210,7 +210,7 @@ evenly over its fingers, and it writes the finger count as ``mult`` as well
 as ``m``, because the kit's mismatch terms scale with sqrt(l w mult). The
 118 transistor groups, 64 resistors, 2 MIM capacitors and 1,821 coupling
 capacitors go to build/layout/pga_core.sim.spice, and inner nets keep the
-names of the device lists, because the layout script labels every routed
+names of the schematics, because the layout script labels every routed
 net. Both configurations name this file as the core's ``extracted``
 netlist, and signoff checks it against the schematic (LVS) and against its
 own capacitance.

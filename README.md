@@ -215,7 +215,7 @@ to the digits shown.
 
 | folder | contents |
 |---|---|
-| cells | leaf cells: hand-written device lists (NAME.tcl) and the xschem schematics and symbols typed out from them by tools/schgen.tcl; pga_trimdac.tcl is typed out by tools/gen_trimdac.tcl |
+| cells | leaf cells: xschem schematics and symbols drawn by hand, with the estimated wire loads as capacitors; pga_trimdac is typed out by tools/gen_trimdac.tcl, and pga_sc by tools/schgen.tcl from its device list (pga_sc.tcl) until it is drawn |
 | spice | the hand-written top level (pga.spice) and the bench's ADC front end |
 | layout | the core's layout (pga_core.tcl), its extraction for simulation (extract.tcl), and the render of its picture |
 | rtl | the trim search in SystemVerilog |
@@ -224,7 +224,7 @@ to the digits shown.
 | tcl | the extractors (package measure: settling, offset, trim reach, coupling, the common-mode loop break), and the trim, loop and coupling benches |
 | tests | tcltest tests of the extractors; cases/ holds the raw files typed out by cases/generate.tcl and small netlists written for the coupling and loop-break tests; faults/ holds the planted faults |
 | signoff | the configuration, the locked limits and the open items |
-| doc | the design review table, the notes on each cell, the layout and the verification, and the picture of the drawn core |
+| doc | the design review table, the notes on each cell, the schematics, the layout and the verification, the picture of the drawn core (make layout-png) and those of the core's schematics (make schematic-png) |
 
 ## Open items
 
