@@ -130,6 +130,10 @@ unchanged layout separately. Its two outputs hold the same capacitors in a
 different order, and two of them differ in the seventh digit. The same
 bench run in the new build with the old pga_bias and pga_comp netlists
 copied into build/sim printed exactly the figures of the new schematics.
+A later ``make clean; make all`` of the same revision printed 0.0108002%
+for the error after a gain change and 6.6661 mV for the common mode, and
+the other figures as in the table, which is the spread that a new
+extraction alone brings.
 
 Pictures
 --------
