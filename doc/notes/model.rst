@@ -66,3 +66,27 @@ A figure smaller than its limit expects. ``settled_diff_mv`` came out at
 0.027 to 0.069 mV against a limit of 1 mV, and signoff asked whether it was
 printed in the wrong unit. It is in mV, so the bench lists it under
 ``as_printed``.
+
+Planted fault
+-------------
+
+The fault reference_resistor_length draws one of the seven reference
+resistors of the bias generator ten times too long, a slip of one digit.
+Every bias current falls, and the slew, which follows the tail current,
+falls by about 15%. Its ``[[fault]]`` entry holds
+the settling row, which it fails at ss_cold. The model bench was run once
+with the same slip, outside CI, on the amplifier with the extracted core:
+
+======================  ==========  ==========  ==========  ==========
+figure                  tt          tt, fault   ss_cold     ss_cold, fault
+======================  ==========  ==========  ==========  ==========
+slew (V/us)             39.67       33.89       29.88       25.29
+time constant (ns)      13.65       15.62       18.62       21.41
+gain error (%)          -0.274      -0.327      -0.298      -0.375
+bias ready (us)         0.136       0.162       0.167       0.229
+model agreement (mV)    0.027       0.023       0.027       0.068
+======================  ==========  ==========  ==========  ==========
+
+The model follows the slower amplifier, so the agreement row cannot see
+the slip. The settling row does: 177 ns at ss_cold against 160 ns, in a run
+of the settle bench with the slip.
