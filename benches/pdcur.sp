@@ -1,7 +1,6 @@
 pdcur: supply current in power-down with the trim logic as kit cells, digital inputs held, vcm pin current beside it
 .include spice/pga.spice
 .include build/logic/pga_trim.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Supply and references
 vss vss 0 0

@@ -71,7 +71,6 @@ proc run_deck {name header schedule} {
     append text ".include $env(SIGNOFF_NETLIST)\n"
     append text ".include [file join $root spice pga.spice]\n"
     append text ".include [file join $root spice bench_parts.spice]\n"
-    append text ".include [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]\n"
 
     # Name the logic without its folder, because ngspice lowercases the
     # model line and a folder with capitals would hide the file; ngspice
