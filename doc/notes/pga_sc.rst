@@ -14,34 +14,175 @@ at 0.8 V conducts only 30 to 110 kOhm um, while the native device conducts
 2.2 kOhm um and still stays off with its gate at 0 V, because no switch
 terminal goes below 0.55 V. S1 only ever sees vcm, so it is the native device
 alone, with a half-size native dummy on the summing node that is driven one
-stage after S1 opens. The phases come from clk through a NOR non-overlap loop
-with two delay chains of four long-channel inverters (L = 1.35 um and 1.3 um)
-and a third chain (L = 0.8 um) that delays p1 behind p1e. pd and trim_mode hold
-the gated clock low, so both states are the p1 state, and a NAND mux hands S_or
-to out_reset in trim mode unless pd is high. Two static master-slave flip-flops
-retime g1 and g0 on the rise of p1e. That edge is the falling edge of clk plus
-the non-overlap, so the groups move only after S1 holds the summing nodes and
-after the ADC has sampled. The logic uses standard-Vt devices with 0.25 um
-PMOS, because a 0.15 um PMOS leaks 4 to 95 nA at ff_hot. The switch gates load
-the drivers so lightly that the cell draws 1.4 uA at tt.
+stage after S1 opens.
 
-Figures
--------
+The logic is made of sky130_fd_sc_hd cells. clk is gated by pd and trim_mode
+(nor2_1 and inv_1), so both states hold the gated clock low, which is the p1
+state, and no phase moves while either is high. The phases come from a NOR
+non-overlap loop. p1e falls at the clk rise, p1 falls after a chain of five
+clkdlybuf4s50_1, p2 rises after a chain of ten behind p1, and p1e rises again
+after a chain of ten behind p2. Every switch gate is driven by an inv_1, and the
+S1 dummies take dummy_gate, one inv_1 after p1e. A nand2_1 mux hands S_or to
+out_reset in trim mode unless pd is high, and to p1 otherwise. Two dfxtp_1
+flip-flops, clocked by p1e, retime g1 and g0 on its rise. That edge is the
+falling edge of clk plus the non-overlap, so the groups move only after S1
+holds the summing nodes and after the ADC has sampled. A nor2_1 and inv_1
+decode follows, in which code 11 acts as 10 and trim mode puts every group on
+vcm.
 
-Every figure comes from the schematic netlist (build/sim/pga_sc.spice, with
-junction areas and wire loads) in scratch decks outside the project. The decks
-place the cell around a stand-in amplifier of controlled sources (gain 1e4,
-10 MOhm per output to 0.8 V, 150 fF per input, 75 uA slew limit). Each output
-is loaded with the benches' ADC front end (adc_sample in
-spice/bench_parts.spice), which tracks in p2. clk, g1, g0, pd, trim_mode,
-out_reset and the inputs are driven through 1 kOhm with 1 ns edges, and vcm
-through 1 kOhm. The gain run steps the input 20 ns into p2 and reads
-v(outp) - v(outn) 2 ns before clk falls. The modes run walks through trim mode,
-power-down with clk running, held low and held high, and a wake. The ron run
-closes each switch type with static inputs and forces 1 uA through it. The race
-run moves g1 late in p1 and just after the clk rise. The mismatch run is ten
-fixed seeds at gain 4 and tt. Times are taken at vdd/2, and a switch counts as
-open once both of its gates have crossed.
+The schematic (cells/pga_sc.sch) is drawn by hand. The positive half is at the
+top and the negative half below it in mirror order, each running from its input
+bus through the groups and their switches to the summing node, Cf, S1, S_fr and
+S_fo. The outputs are at the right with S_or between them. S_fo of the
+positive half drives outn, because the feedback is crossed, so outn is drawn at
+the top. The logic sits in its own area to the right. The estimated wire loads
+are drawn as capacitors to vss with lvs_ignore=open, so they are in the
+simulation netlist and drop out of the LVS netlist.
+
+============  =========  ==============================================
+Port          Direction  Meaning
+============  =========  ==============================================
+vdd, vss      inout      supply
+inp, inn      in         amplifier input
+vcm           in         0.8 V reference for S1, S_fr and idle groups
+clk           in         high = p2 (amplify)
+pd            in         power-down, every switch in its p1 state
+g1, g0        in         gain, retimed on the rise of p1e
+trim_mode     in         S1 and S_fr closed, S_fo open, groups on vcm
+out_reset     in         drives S_or in trim mode
+xp, xn        inout      summing nodes, to the OTA inputs
+outp, outn    inout      OTA outputs
+============  =========  ==============================================
+
+Every deck that holds pga_sc needs the kit's cell library. It is listed once
+under [spice] include in signoff/nookgain.toml, which puts it into every
+simulation of that configuration, and no deck or bench script includes it on
+its own.
+
+Phase timing
+------------
+
+You can check the phases with ``tclsh tools/phases.tcl`` after ``make
+netlists``. It places build/sim/pga_sc.spice alone with 150 fF on each summing
+node, 1 pF and 10 kOhm to vcm on each output, and clk, pd and g1 driven through
+1 kOhm with 1 ns edges, and runs tt, ss_cold and ff_hot one after the other.
+Times are taken at vdd/2, and a switch counts as open once both of its gates
+have crossed. Edges are 10 to 90%. The power-down current is the supply
+current of pga_sc alone with pd high and clk running, averaged between clk
+edges. The old column is the same deck run on the netlist of the earlier
+transistor-level phase generator (revision 1a0f2eb, ``-netlist`` option).
+
+================================================  ======  ======  =======  ======  =======  ======
+Figure (schematic netlist, tools/phases.tcl)      tt      old     ss_cold  old     ff_hot   old
+================================================  ======  ======  =======  ======  =======  ======
+p1e falls after clk rises (ns)                    0.35    0.67    0.61     1.03    0.25     0.47
+S1 opens ahead of S_fr (ns)                       1.79    1.80    2.95     2.69    1.40     1.36
+Non-overlap, S_fr open to S_fo closed (ns)        3.09    3.57    5.04     5.05    2.40     2.76
+Non-overlap, S_fo open to S1 or S_fr closed (ns)  3.20    3.49    5.25     4.97    2.50     2.69
+S_or open to S_fo closed (ns)                     3.03    3.48    4.94     4.91    2.36     2.70
+S_fo open to S_or closed (ns)                     3.28    3.76    5.37     5.36    2.56     2.90
+Group C moves after S1 closes (ns)                0.55    0.66    1.00     1.07    0.41     0.47
+Edge of p1e, fall (ns)                            0.11    0.19    0.12     0.23    0.10     0.16
+Edge of p1e, rise (ns)                            0.28    0.39    0.45     0.56    0.25     0.32
+Edge of dummy_gate, rise (ns)                     0.18    0.27    0.28     0.38    0.16     0.22
+Edge of p1, fall (ns)                             0.11    0.18    0.15     0.23    0.10     0.16
+Edge of p1_b, rise (ns)                           0.19    0.28    0.31     0.41    0.16     0.23
+Edge of p2, rise (ns)                             0.21    0.31    0.33     0.44    0.18     0.26
+Edge of p2_b, fall (ns)                           0.10    0.18    0.13     0.22    0.09     0.16
+Edge of reset, fall (ns)                          0.10    0.16    0.13     0.21    0.09     0.14
+Edge of sel_c, rise (ns)                          0.53    0.42    0.89     0.62    0.42     0.35
+Power-down current, clk low (nA)                  0.63    0.48    0.37     0.37    4.65     1.58
+Power-down current, clk high (nA)                 0.49    0.34    0.36     0.32    4.53     0.77
+Worst switch gate off its rail, power-down (mV)   0.00    0.00    0.00     0.00    0.00     0.00
+================================================  ======  ======  =======  ======  =======  ======
+
+The non-overlap stays within 2 to 6 ns at all three corners, with 0.40 ns to
+spare at ff_hot and 0.75 ns at ss_cold. The inv_1 drivers make the switch
+edges 30 to 45% faster than the earlier drivers. Every edge stays far below the
+RC time of the switches it drives (S1 with about 1.45 pF on the summing node
+is near 2 ns), so the charge of each switch still splits evenly and the dummy
+still cancels S1's share. The amplifier figures below confirm that gain error,
+common mode and offset did not move. The kit cells leak 3 nA more than the
+earlier logic at ff_hot.
+
+Comparison with the earlier netlist
+-----------------------------------
+
+The logic is now kit cells, so the whole cell cannot match the transistor-level
+netlist it replaces. ``tclsh tools/compare_sc.tcl`` takes the schematic of the
+revision before cells/pga_sc.tcl was removed from git (or a revision you name),
+netlists both schematics for LVS, drops every standard-Vt transistor
+(nfet_01v8, pfet_01v8) from the old netlist and every sky130_fd_sc_hd cell from
+the new one, and runs ``netgen -batch lvs`` with the kit's sky130A_setup.tcl on
+what is left. The old netlist lost 148 logic transistors and the new one 58 kit
+cells. Netgen printed the following for the top cell.
+
+======================================  ==========  ==========
+Device                                  old         new
+======================================  ==========  ==========
+sky130_fd_pr__cap_mim_m3_1 (merged)     10 -> 8     10 -> 8
+sky130_fd_pr__nfet_03v3_nvt             21          21
+sky130_fd_pr__pfet_01v8_lvt             17          17
+Devices                                 46          46
+Nets                                    31          31
+======================================  ==========  ==========
+
+It reported "Netlists match with 14 symmetries" and "Final result: Circuits
+match uniquely", so the switches and capacitors are the same devices with the
+same sizes on the same nets, the gate nets included. The two parallel units of
+group C merge on each side.
+
+Amplifier benches
+-----------------
+
+Each bench ran with ``signoff sim signoff/nookgain.toml BENCH --corner C -j 1``
+(the trim bench with ``--samples 0``), once on revision 1a0f2eb and once with
+the drawn schematic, the core from its extraction in both.
+
+==============================================  ==========  =========  =========
+Figure                                          corner      before     after
+==============================================  ==========  =========  =========
+worst gain error at gains 1, 2, 4 (%)           tt          0.2793     0.2793
+the same at 1.62 V (%)                          tt          0.3865     0.3866
+output common mode off vcm (mV)                 tt          6.666      6.666
+Vds - Vdsat, least (mV)                         tt          93.79      93.79
+the same at 1.62 V (mV)                         tt          85.24      85.24
+error of a sample with g changed in p2 (%)      tt          0.0108     0.0108
+settling at gain 4 (ns)                         tt          110.34     110.34
+settling at gain 4 (ns)                         ss_cold     153.33     153.33
+wake-up (us)                                    tt          0.593      0.593
+power-down current (uA)                         ff_hot      0.3889     0.3926
+trimmed offset, nominal sample (mV)             tt          0.569      0.569
+untrimmed offset, nominal sample (mV)           tt          0.569      0.569
+trim reach beyond the untrimmed offset (mV)     tt          12.20      12.20
+gain error toward the swing ends (%)            tt          0.278      0.278
+==============================================  ==========  =========  =========
+
+Every locked limit still holds. The power-down current rose by 3.7 nA, which is
+the kit cells' extra leakage. The kit cells slow ngspice down, because the delay
+chains switch fast edges for some 10 ns after each clk edge. The ngspice run of
+the wake bench at tt took 17 minutes of CPU time, against 6 minutes of wall
+time for the whole bench before, and the trim bench at tt took 10 minutes of
+wall time against 3 before. The new runs shared the machine with other work,
+so their wall times are upper bounds.
+
+The planted fault decode_before_retime now feeds the inv_1 that makes g1_q_b
+from the input g1 in place of the flip-flop output g1_q, so a gain change
+during p2 switches group C at once. On the drawn schematic at tt its row
+(error of a sample with g changed in p2) gave 49.96%, against the 1% limit.
+
+Earlier figures of the switches
+-------------------------------
+
+The figures below come from the schematic netlist of revision 1a0f2eb, with the
+transistor-level logic, in scratch decks outside the project. They depend only
+on the switches and capacitors, which the comparison above shows unchanged, and
+they have not been rerun on the drawn schematic. The decks place the cell around
+a stand-in amplifier of controlled sources (gain 1e4, 10 MOhm per output to
+0.8 V, 150 fF per input, 75 uA slew limit), with the benches' ADC front end on
+each output. The gain run steps the input 20 ns into p2 and reads
+v(outp) - v(outn) 2 ns before clk falls. The ron run closes each switch type
+with static inputs and forces 1 uA through it.
 
 =================================================  =======  =======  =======  ========
 Figure                                             tt       ss_cold  ff_hot   Run
@@ -49,49 +190,22 @@ Figure                                             tt       ss_cold  ff_hot   Ru
 Gain, g = 00                                       0.99944  0.99944  0.99934  gain
 Gain, g = 01                                       1.99887  1.99889  1.99867  gain
 Gain, g = 10                                       3.99775  3.99778  3.99737  gain
-Gain, g = 11                                       3.99775  3.99778  3.99737  gain
 Gain, g = 00, reset level 0.55 V and 1.05 V        0.99944  0.99944  0.99943  gain
-Sample with g 00 to 10 in its p2, error (uV)       -1.1     -0.05    -4.1     gain
-Gain of the next sample                            3.99774  3.99778  3.99732  gain
-Groups move after S1 closes (ns)                   0.70     1.07     0.44     gain
-p1e falls after clk rises (ns)                     0.65     1.07     0.50     gain
-p1 falls after p1e (ns)                            1.90     2.84     1.46     gain
-Non-overlap, p1 off to p2 on (ns)                  3.48     4.93     2.70     gain
-Non-overlap, p2 off to p1 on (ns)                  3.50     4.97     2.67     gain
-Summing-node common mode before p2 (mV)            -1.5     -1.2     -2.6     gain
-Driver current (uA)                                1.36     1.10     1.65     gain
 Ron, worst of S_fr, S_fo, S_or, groups (kOhm)      1.58     1.68     1.53     ron
 Ron of S1 at 0.8 V (kOhm)                          1.54     1.42     1.61     ron
 Ron of S1, worst of 0.55 to 1.05 V (kOhm)          1.84     1.91     1.82     ron
-Trim and power-down states, worst gate (mV)        2.4      2.5      3.4      modes
-Power-down current, clk low (nA)                   0.24     0.21     0.73     modes
-Power-down current, clk high (nA)                  0.20     0.17     0.65     modes
-vcm current in power-down (pA)                     4        6        4        modes
-Output offset, ten seeds, worst (mV)               0.17                       mismatch
 =================================================  =======  =======  =======  ========
 
 The gain error of -0.056% is the stand-in's 1/(A beta). It is the same at
 every gain, which gives beta = 0.178 with the stand-in's 150 fF, so the cell
-adds about 8 fF to each summing node. The worst gate in trim mode and
-power-down is the largest distance of any switch gate from its required rail.
-In trim mode S1 and S_fr are closed, S_fo is open, every group is on vcm and
-S_or follows out_reset. In power-down S1, S_fr and S_or are closed, S_fo is open
-and the groups keep the gain. The ten mismatch seeds give output offsets from
--0.17 to +0.13 mV (0.10 mV rms), which is at most 0.042 mV at the input at
-gain 4. They give gains at g = 10 from 3.9947 to 3.9996. The race run shows that
-a change of g1 15 ns before, 3 ns before and 0.5 ns after the clk rise moves
-sel_c only after the next rise of p1e, at every corner run (tt, ss_cold,
-ff_hot, ff at -40 C and 1.98 V).
-
-The modes run was also made at the crossings. The non-overlap is 5.35 and
-5.49 ns for ss at 85 C and 1.62 V, 2.17 and 2.15 ns for ff at -40 C and 1.98 V,
-and 3.98 and 3.92 ns for ff at 85 C and 1.62 V. For ss at 85 C and 1.62 V the
-switches reach 2.43 kOhm at 1.05 V and S1 2.34 kOhm at 0.8 V, which is above
-the 2 kOhm that the sizing holds at ss_cold. The extra 0.2 ns of RC is
-negligible against the settling time.
+adds about 8 fF to each summing node. For ss at 85 C and 1.62 V the switches
+reach 2.43 kOhm at 1.05 V and S1 2.34 kOhm at 0.8 V, which is above the 2 kOhm
+that the sizing holds at ss_cold. The extra 0.2 ns of RC is negligible against
+the settling time. The phase generator has not been run at the crossings.
 
 Design failures
 ---------------
+
 
 The switches were planned as CMOS gates of LVT devices. A characterisation at
 ss_cold with a small test current, made before the first cut, gave 30 kOhm um
@@ -118,3 +232,19 @@ With the same length in both non-overlap chains, the p1-to-p2 non-overlap was
 edge, because the PMOS of S_fo turns on one stage before its NMOS. The p1 chain
 was lengthened from L = 1.3 um to 1.35 um, which gives 2.17 ns there
 and 5.35 ns for ss at 85 C. A length of 1.4 um had given 5.72 ns for ss at 85 C.
+
+The first delay chains of the kit-cell phase generator had eight
+clkdlybuf4s50_1 each. Their non-overlap was 1.90 ns at ff_hot, below the 2 ns
+minimum. Each cell adds about 0.31 ns at tt, 0.51 ns at ss_cold and 0.24 ns at
+ff_hot, so ten cells give 2.40 ns at ff_hot and 5.25 ns at ss_cold.
+
+The delay cells were first to be dlygate4sd3_1. At ss_cold one measured
+0.38 ns against 0.41 ns at tt. Its W 0.42 um L 0.5 um hvt PMOS falls in a model
+bin whose ss parameters fail ngspice's check (Pclm and Dsub negative), which
+only set ng_nomodcheck lets through, and dlygate4sd2_1 has the same device.
+clkdlybuf4s50_1 has no such device and slows down at ss_cold as it should.
+
+The kit cells were first included by spice/pga.spice. Signoff folds that file
+into each deck and supplies only the kit cells that a deck names itself, so
+pga_sc's cells were missing ("unknown subckt ... sky130_fd_sc_hd__inv_1"). The
+library is now listed once under [spice] include in the configuration.
