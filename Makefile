@@ -14,15 +14,11 @@ NETLISTS := $(foreach c,$(LEAVES),$(BUILD)/sim/$(c).spice)
 
 all: netlists logic layout
 
-# The schematics are the sources, except the trim DAC's, typed out by its
-# script, and pga_sc's, typed out from its device list until it is drawn
-schematics: cells/pga_trimdac.sch cells/pga_sc.sch
+# The schematics are the sources, except the trim DAC's, typed out by its script
+schematics: cells/pga_trimdac.sch
 
 cells/pga_trimdac.sch cells/pga_trimdac.sym: tools/gen_trimdac.tcl
 	$(TCLSH) tools/gen_trimdac.tcl
-
-cells/pga_sc.sch cells/pga_sc.sym: cells/pga_sc.tcl tools/schgen.tcl
-	$(TCLSH) tools/schgen.tcl cells/pga_sc.tcl
 
 # The committed trim DAC must equal what its script types out
 check-schematics:
@@ -35,9 +31,6 @@ check-schematics:
 netlists: $(NETLISTS)
 
 $(BUILD)/sim/pga_core.spice: $(foreach c,$(SUBS),cells/$(c).sch cells/$(c).sym)
-
-# pga_sc's wire loads still come from its device list
-$(BUILD)/sim/pga_sc.spice: cells/pga_sc.tcl
 
 $(BUILD)/sim/%.spice: cells/%.sch cells/%.sym tools/netlist.tcl
 	$(TCLSH) tools/netlist.tcl $* $(BUILD)

@@ -39,35 +39,6 @@ set lvs [file join $build lvs $name.spice]
 xschem_netlist $root $cells $name $sim "set top_is_subckt 1"
 xschem_netlist $root $cells $name $lvs "set lvs_netlist 1; set lvs_ignore 1"
 
-# Add the loads of a cell still typed out from its device list (pga_sc)
-set legacy [file join $cells $name.tcl]
-if {[file exists $legacy]
-        && [string match "*typed out by tools/schgen.tcl*" [read_text [file join $cells $name.sch]]]} {
-    set list [interp create]
-    $list eval {
-        set loads {}
-        proc wire {net femto} {
-            lappend ::loads "Cwire[expr {[llength $::loads] + 1}] $net vss ${femto}f"
-        }
-        foreach verb {cell port dev sub} { proc $verb args {} }
-    }
-    $list eval [list source $legacy]
-    set loads [$list eval {set loads}]
-    interp delete $list
-    set out {}
-    set current ""
-    foreach line [split [read_text $sim] \n] {
-        regexp -nocase {^\.subckt\s+(\S+)} $line -> current
-        if {$current eq $name && [regexp -nocase {^\.ends} $line] && [llength $loads]} {
-            lappend out "* estimated wire loads" {*}$loads
-        }
-        lappend out $line
-    }
-    set fh [open $sim w]
-    puts $fh [join $out \n]
-    close $fh
-}
-
 # Check both netlists
 set in_sim [wire_loads [read_text $sim]]
 set in_lvs [wire_loads [read_text $lvs]]
