@@ -30,8 +30,8 @@ by tools/gen_trimdac.tcl. Edit the script and run it (``make schematics``),
 never the .sch. Its cells are joined to the fold, reference and vbn buses by
 wires, and their gate nodes and control bits by labels. ``make
 check-schematics`` checks that the committed files equal what the script
-types out. pga_sc is still typed out by tools/schgen.tcl from its device
-list until it is drawn.
+types out. pga_sc is drawn by hand too, and its notes cover its phase
+generator of kit cells.
 
 The symbols of pga_ota, pga_cmfb and pga_trimdac keep their pin order, and
 their pins now sit where the core uses them (inputs on the left, outputs on
@@ -55,8 +55,7 @@ build/lvs/NAME.spice  ``lvs_netlist 1``, ``lvs_ignore 1``  dropped
 The script prints the number of wire loads in each netlist and stops with
 an error if any is left in the LVS netlist. In the build of ``make clean;
 make all`` it printed 0 and 0 for pga_core, 8 and 0 for pga_bias, 11 and 0
-for pga_comp, and 24 and 0 for pga_sc, whose loads it still adds from its
-device list.
+for pga_comp, and 24 and 0 for pga_sc, all of them drawn.
 
 Equivalence with the typed-out schematics
 -----------------------------------------
@@ -157,5 +156,5 @@ Design failures
   the last cell's MB, which shorted them to fold_p. The buses now end
   beyond the last cell.
 - While the device lists were still present, tools/netlist.tcl added their
-  wire loads on top of the drawn ones. It now adds device-list loads only
-  to a schematic typed out by tools/schgen.tcl.
+  wire loads on top of the drawn ones. With every leaf drawn, the device
+  lists, their loads and tools/schgen.tcl are gone.

@@ -215,7 +215,7 @@ to the digits shown.
 
 | folder | contents |
 |---|---|
-| cells | leaf cells: xschem schematics and symbols drawn by hand, with the estimated wire loads as capacitors; pga_trimdac is typed out by tools/gen_trimdac.tcl, and pga_sc by tools/schgen.tcl from its device list (pga_sc.tcl) until it is drawn |
+| cells | leaf cells: xschem schematics and symbols drawn by hand, with the estimated wire loads as capacitors; pga_trimdac is typed out by tools/gen_trimdac.tcl |
 | spice | the hand-written top level (pga.spice) and the bench's ADC front end |
 | layout | the core's layout (pga_core.tcl), its extraction for simulation (extract.tcl), and the render of its picture |
 | rtl | the trim search in SystemVerilog |
