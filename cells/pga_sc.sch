@@ -429,17 +429,12 @@ N 2800 -1240 2840 -1240 {lab=p1e_x}
 N 2800 -1240 2800 -1100 {lab=p1e_x}
 N 2800 -1100 3540 -1100 {lab=p1e_x}
 C {lab_wire.sym} 3000 -1100 0 0 {name=l107 lab=p1e_x}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 2880 -1240 0 0 {name=xdearly1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 2920 -1240 2960 -1240 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 3000 -1240 0 0 {name=xdearly2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 3040 -1240 3080 -1240 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 3120 -1240 0 0 {name=xdearly3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 3160 -1240 3200 -1240 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 3240 -1240 0 0 {name=xdearly4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 3280 -1240 3320 -1240 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 3360 -1240 0 0 {name=xdearly5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-T {p1e to p1: 5 cells, 1.8 ns at tt} 2860 -1290 0 0 0.15 0.15 {}
-N 3400 -1240 3480 -1240 {lab=p1e_late}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 2880 -1240 0 0 {name=xdearly VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {p1e to p1: one delay cell loaded by a 10 x 10 um MIM, about 220 fF; a chain of cells as long cost four times the simulation time} 2860 -1300 0 0 0.15 0.15 {}
+N 2920 -1240 3480 -1240 {lab=p1e_late}
+N 3160 -1240 3160 -1210 {lab=p1e_late}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3160 -1180 0 0 {name=Cdearly model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3160 -1150 0 0 {name=l_cdearly lab=vss}
 N 3480 -1240 3480 -1140 {lab=p1e_late}
 N 3480 -1140 3540 -1140 {lab=p1e_late}
 C {lab_wire.sym} 3440 -1240 0 0 {name=l108 lab=p1e_late}
@@ -453,27 +448,12 @@ N 3840 -1120 3840 -1180 {lab=p1_x}
 C {lab_pin.sym} 3840 -1180 1 0 {name=l109 lab=p1_x}
 N 3840 -1120 3840 -1000 {lab=p1_x}
 N 3840 -1000 3880 -1000 {lab=p1_x}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 3920 -1000 0 0 {name=xdp1_1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 3960 -1000 4000 -1000 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 4040 -1000 0 0 {name=xdp1_2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 4080 -1000 4120 -1000 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 4160 -1000 0 0 {name=xdp1_3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 4200 -1000 4240 -1000 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 4280 -1000 0 0 {name=xdp1_4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 4320 -1000 4360 -1000 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 4400 -1000 0 0 {name=xdp1_5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 4440 -1000 4480 -1000 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 4520 -1000 0 0 {name=xdp1_6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 4560 -1000 4600 -1000 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 4640 -1000 0 0 {name=xdp1_7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 4680 -1000 4720 -1000 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 4760 -1000 0 0 {name=xdp1_8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 4800 -1000 4840 -1000 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 4880 -1000 0 0 {name=xdp1_9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 4920 -1000 4960 -1000 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 5000 -1000 0 0 {name=xdp1_10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-T {non-overlap, p1 fall to p2 rise: 10 cells, 3.1 ns at tt, 2.4 to 5.0 ns over the corners} 3900 -1050 0 0 0.15 0.15 {}
-N 5040 -1000 5120 -1000 {lab=p1_late}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 3920 -1000 0 0 {name=xdp1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {non-overlap, p1 fall to p2 rise: one delay cell loaded by a 15 x 15 um MIM, about 470 fF} 3900 -1050 0 0 0.15 0.15 {}
+N 3960 -1000 5120 -1000 {lab=p1_late}
+N 4440 -1000 4440 -990 {lab=p1_late}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4440 -960 0 0 {name=Cdp1 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4440 -930 0 0 {name=l_cdp1 lab=vss}
 N 5120 -1000 5120 -900 {lab=p1_late}
 N 5120 -900 5180 -900 {lab=p1_late}
 C {lab_wire.sym} 5080 -1000 0 0 {name=l110 lab=p1_late}
@@ -483,27 +463,12 @@ N 5340 -880 5400 -880 {lab=p2_x}
 N 5340 -880 5340 -760 {lab=p2_x}
 C {lab_wire.sym} 5340 -820 0 0 {name=l157 lab=p2_x}
 N 5340 -760 5300 -760 {lab=p2_x}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 5260 -760 0 1 {name=xdp2_1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 5220 -760 5180 -760 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 5140 -760 0 1 {name=xdp2_2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 5100 -760 5060 -760 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 5020 -760 0 1 {name=xdp2_3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 4980 -760 4940 -760 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 4900 -760 0 1 {name=xdp2_4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 4860 -760 4820 -760 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 4780 -760 0 1 {name=xdp2_5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 4740 -760 4700 -760 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 4660 -760 0 1 {name=xdp2_6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 4620 -760 4580 -760 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 4540 -760 0 1 {name=xdp2_7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 4500 -760 4460 -760 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 4420 -760 0 1 {name=xdp2_8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 4380 -760 4340 -760 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 4300 -760 0 1 {name=xdp2_9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 4260 -760 4220 -760 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 4180 -760 0 1 {name=xdp2_10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-T {non-overlap, p2 fall to p1e rise: 10 cells, 3.2 ns at tt, 2.5 to 5.3 ns over the corners} 4160 -730 0 0 0.15 0.15 {}
-N 4140 -760 4100 -760 {lab=p2_late}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 5260 -760 0 1 {name=xdp2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {non-overlap, p2 fall to p1e rise: the same, 15 x 15 um} 4760 -700 0 0 0.15 0.15 {}
+N 5220 -760 4100 -760 {lab=p2_late}
+N 4700 -760 4700 -750 {lab=p2_late}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4700 -720 0 0 {name=Cdp2 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4700 -690 0 0 {name=l_cdp2 lab=vss}
 C {lab_pin.sym} 4100 -760 0 0 {name=l111 lab=p2_late}
 
 T {drivers: inv_1 stages, S1 dummies one stage after S1} 2860 -1480 0 0 0.2 0.2 {}

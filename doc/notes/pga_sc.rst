@@ -19,9 +19,10 @@ stage after S1 opens.
 The logic is made of sky130_fd_sc_hd cells. clk is gated by pd and trim_mode
 (nor2_1 and inv_1), so both states hold the gated clock low, which is the p1
 state, and no phase moves while either is high. The phases come from a NOR
-non-overlap loop. p1e falls at the clk rise, p1 falls after a chain of five
-clkdlybuf4s50_1, p2 rises after a chain of ten behind p1, and p1e rises again
-after a chain of ten behind p2. Every switch gate is driven by an inv_1, and the
+non-overlap loop. p1e falls at the clk rise, p1 falls after one
+clkdlybuf4s50_1 loaded by a 10 x 10 um MIM capacitor, p2 rises after one
+loaded by 15 x 15 um behind p1, and p1e rises again after one loaded by
+15 x 15 um behind p2. Every switch gate is driven by an inv_1, and the
 S1 dummies take dummy_gate, one inv_1 after p1e. A nand2_1 mux hands S_or to
 out_reset in trim mode unless pd is high, and to p1 otherwise. Two dfxtp_1
 flip-flops, clocked by p1e, retime g1 and g0 on its rise. That edge is the
@@ -76,11 +77,11 @@ transistor-level phase generator (revision 1a0f2eb, ``-netlist`` option).
 Figure (schematic netlist, tools/phases.tcl)      tt      old     ss_cold  old     ff_hot   old
 ================================================  ======  ======  =======  ======  =======  ======
 p1e falls after clk rises (ns)                    0.35    0.67    0.61     1.03    0.25     0.47
-S1 opens ahead of S_fr (ns)                       1.79    1.80    2.95     2.69    1.40     1.36
-Non-overlap, S_fr open to S_fo closed (ns)        3.09    3.57    5.04     5.05    2.40     2.76
-Non-overlap, S_fo open to S1 or S_fr closed (ns)  3.20    3.49    5.25     4.97    2.50     2.69
-S_or open to S_fo closed (ns)                     3.03    3.48    4.94     4.91    2.36     2.70
-S_fo open to S_or closed (ns)                     3.28    3.76    5.37     5.36    2.56     2.90
+S1 opens ahead of S_fr (ns)                       1.96    1.80    3.62     2.69    1.35     1.36
+Non-overlap, S_fr open to S_fo closed (ns)        3.35    3.57    6.27     5.05    2.24     2.76
+Non-overlap, S_fo open to S1 or S_fr closed (ns)  3.54    3.49    6.55     4.97    2.40     2.69
+S_or open to S_fo closed (ns)                     3.28    3.48    6.17     4.91    2.20     2.70
+S_fo open to S_or closed (ns)                     3.62    3.76    6.67     5.36    2.46     2.90
 Group C moves after S1 closes (ns)                0.55    0.66    1.00     1.07    0.41     0.47
 Edge of p1e, fall (ns)                            0.11    0.19    0.12     0.23    0.10     0.16
 Edge of p1e, rise (ns)                            0.28    0.39    0.45     0.56    0.25     0.32
@@ -88,16 +89,21 @@ Edge of dummy_gate, rise (ns)                     0.18    0.27    0.28     0.38 
 Edge of p1, fall (ns)                             0.11    0.18    0.15     0.23    0.10     0.16
 Edge of p1_b, rise (ns)                           0.19    0.28    0.31     0.41    0.16     0.23
 Edge of p2, rise (ns)                             0.21    0.31    0.33     0.44    0.18     0.26
-Edge of p2_b, fall (ns)                           0.10    0.18    0.13     0.22    0.09     0.16
+Edge of p2_b, fall (ns)                           0.18    0.18    0.21     0.22    0.16     0.16
 Edge of reset, fall (ns)                          0.10    0.16    0.13     0.21    0.09     0.14
 Edge of sel_c, rise (ns)                          0.53    0.42    0.89     0.62    0.42     0.35
-Power-down current, clk low (nA)                  0.63    0.48    0.37     0.37    4.65     1.58
-Power-down current, clk high (nA)                 0.49    0.34    0.36     0.32    4.53     0.77
+Power-down current, clk low (nA)                  0.40    0.48    0.21     0.37    2.49     1.58
+Power-down current, clk high (nA)                 0.27    0.34    0.20     0.32    2.36     0.77
 Worst switch gate off its rail, power-down (mV)   0.00    0.00    0.00     0.00    0.00     0.00
 ================================================  ======  ======  =======  ======  =======  ======
 
-The non-overlap stays within 2 to 6 ns at all three corners, with 0.40 ns to
-spare at ff_hot and 0.75 ns at ss_cold. The inv_1 drivers make the switch
+The non-overlap is 2.2 ns at ff_hot, and 6.3 to 6.7 ns at ss_cold, which is
+beyond the 6 ns that the plan aimed at. A loaded cell varies more over the
+corners (2.8 times from ff_hot to ss_cold) than a chain of cells (2.1 times),
+so no load meets both ends with margin, and the fast corner, where the phases
+could overlap, was given the margin. The longer gap at ss_cold shortens p2 by
+1.3 ns; the settle bench, which measures from the clock edge, still gives
+153.3 ns there (limit 160). The inv_1 drivers make the switch
 edges 30 to 45% faster than the earlier drivers. Every edge stays far below the
 RC time of the switches it drives (S1 with about 1.45 pF on the summing node
 is near 2 ns), so the charge of each switch still splits evenly and the dummy
@@ -158,13 +164,13 @@ trim reach beyond the untrimmed offset (mV)     tt          12.20      12.20
 gain error toward the swing ends (%)            tt          0.278      0.278
 ==============================================  ==========  =========  =========
 
-Every locked limit still holds. The power-down current rose by 3.7 nA, which is
-the kit cells' extra leakage. The kit cells slow ngspice down, because the delay
-chains switch fast edges for some 10 ns after each clk edge. The ngspice run of
-the wake bench at tt took 17 minutes of CPU time, against 6 minutes of wall
-time for the whole bench before, and the trim bench at tt took 10 minutes of
-wall time against 3 before. The new runs shared the machine with other work,
-so their wall times are upper bounds.
+The after column is the drawn schematic with the first phase generator, whose
+delays were chains of five and ten clkdlybuf4s50_1 (see the design failures
+below). Every locked limit held. The power-down current rose by 3.7 nA, which
+is the kit cells' extra leakage. The loaded single cells that replaced the
+chains left the settling at 110.34 ns (tt) and 153.33 ns (ss_cold) and the gain
+error at gain 4 at 0.2738% (tt), and the CI run recorded in the README gives
+every other figure.
 
 The planted fault decode_before_retime now feeds the inv_1 that makes g1_q_b
 from the input g1 in place of the flip-flop output g1_q, so a gain change
@@ -248,3 +254,14 @@ The kit cells were first included by spice/pga.spice. Signoff folds that file
 into each deck and supplies only the kit cells that a deck names itself, so
 pga_sc's cells were missing ("unknown subckt ... sky130_fd_sc_hd__inv_1"). The
 library is now listed once under [spice] include in the configuration.
+
+The chains of 25 clkdlybuf4s50_1 made every transient of the amplifier about
+3.4 times slower in ngspice. The gain bench at tt took 97 s against 28 s with
+the earlier transistor chains, with twice the time points and iterations, and
+a trim sample of the CI run took 611 to 684 s against 159 to 178 s before,
+which would have put CI near an hour. With one cell in each chain the same
+deck took 25 s, so the cells themselves, each switching slow internal nodes
+for some 0.4 ns after every edge, cost the time. Each chain is now one
+clkdlybuf4s50_1 loaded by a MIM capacitor (10 x 10 um for the p1e lead, 15 x
+15 um for each non-overlap), and the gain bench takes 28 s again.
+
