@@ -71,7 +71,7 @@ layout-png: $(BUILD)/layout/pga_core.gds
 	QT_QPA_PLATFORM=offscreen $(PYTHON_EXE) layout/render.py $< doc/pga_core_layout.png
 
 # Pictures of the core and its analog sub-schematics for the notes
-SCHEMATIC_PNGS := pga_core pga_ota pga_cmfb
+SCHEMATIC_PNGS := pga_core pga_ota pga_cmfb pga_sc
 schematic-png:
 	mkdir -p $(BUILD)/png
 	for c in $(SCHEMATIC_PNGS); do \

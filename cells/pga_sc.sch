@@ -416,9 +416,9 @@ C {sky130_stdcells/inv_1.sym} 2600 -860 0 0 {name=xgateb VGND=vss VNB=vss VPB=vd
 N 2640 -860 5180 -860 {lab=clk_gated_b}
 C {lab_wire.sym} 2720 -860 0 0 {name=l105 lab=clk_gated_b}
 
-T {non-overlapping phases: p1e falls at the clk rise, p1 follows after the p1e chain, p2 rises after the p1 chain;
-p1e rises again after the p2 chain. The delay cells are clkdlybuf4s50_1, because the W 0.42 L 0.5 hvt PMOS of
-dlygate4sd2_1 and dlygate4sd3_1 fails the model check at ss and makes those cells faster there than at tt.} 2640 -1560 0 0 0.2 0.2 {}
+T {non-overlapping phases: p1e falls at the clk rise, p1 follows after the p1e delay, p2 rises after the p1 delay;
+p1e rises again after the p2 delay. Each delay is one clkdlybuf4s50_1 loaded by a MIM capacitor: dlygate4sd2_1 and
+dlygate4sd3_1 have a W 0.42 L 0.5 hvt PMOS that fails the model check at ss, and chains of cells slow ngspice 3.4 times.} 2640 -1560 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 2700 -1380 0 0 {name=xearly VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 N 2600 -1360 2640 -1360 {lab=p2_late}
 C {lab_pin.sym} 2600 -1360 0 0 {name=l106 lab=p2_late}
