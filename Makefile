@@ -10,7 +10,7 @@ BENCHES := pga gain settle trimdac loop wake supply pdcur startup noise trim cou
 
 NETLISTS := $(foreach c,$(LEAVES),$(BUILD)/sim/$(c).spice)
 
-.PHONY: all schematics netlists logic layout layout-png schematic-png test typical signoff check-schematics mismatch crossings plots clean
+.PHONY: all schematics netlists logic logic-bench flow layout layout-png schematic-png test typical signoff check-schematics mismatch crossings plots clean
 
 all: netlists logic layout
 
@@ -47,6 +47,14 @@ $(BUILD)/logic/pga_trim.spice: $(BUILD)/logic/pga_trim.v logic/netlist_spice.tcl
 $(BUILD)/logic/pga_trim.vvp: rtl/pga_trim.sv
 	mkdir -p $(BUILD)/logic
 	iverilog -g2012 -o $@ $<
+
+# Trim logic: reset test, bench around the model, and the stock flow
+logic-bench: logic
+	signoff sim $(CONFIG) logic flow --corner tt -j 1 --out $(BUILD)/logic-bench
+
+# Stock flow alone, into build/flow
+flow:
+	$(TCLSH) logic/flow.tcl
 
 # Drawn core: Magic places the kit's devices and writes the GDS
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
