@@ -102,29 +102,42 @@ plot '[file join $work gain.dat]' using 1:2 with linespoints lw 2 pt 7 title 'tr
      '' using 1:3 with lines dashtype 2 lw 2 title 'model, tt', -1 lc rgb 'red' dashtype 2 title 'limit'
 "
 
-# Draw the offsets before and after trim over the mismatch run
+# Draw the offsets before and after trim over the mismatch run, each corner
 set before {}
 set after {}
 foreach line [split [slurp $mismatch] \n] {
-    if {[regexp {^offset_untrimmed,tt sample (\d+),([^,]+),} $line -> sample value]} { dict set before $sample $value }
-    if {[regexp {^offset_trimmed,tt sample (\d+),([^,]+),} $line -> sample value]} { dict set after $sample $value }
+    if {[regexp {^offset_untrimmed,(\w+) sample (\d+),([^,]+),} $line -> corner sample value]} {
+        dict set before $corner $sample $value
+    }
+    if {[regexp {^offset_trimmed,(\w+) sample (\d+),([^,]+),} $line -> corner sample value]} {
+        dict set after $corner $sample $value
+    }
 }
-if {![dict size $before] || [dict size $before] != [dict size $after]} {
-    error "plots: the mismatch values hold [dict size $before] untrimmed and [dict size $after] trimmed samples"
+if {![dict size $before]} { error "plots: the mismatch values hold no untrimmed offsets" }
+set series {}
+set index 0
+foreach corner [dict keys $before] {
+    if {![dict exists $after $corner] || [dict size [dict get $before $corner]] != [dict size [dict get $after $corner]]} {
+        error "plots: the mismatch values at $corner do not pair untrimmed and trimmed samples"
+    }
+    set data ""
+    foreach sample [lsort -integer [dict keys [dict get $before $corner]]] {
+        append data "$sample [dict get $before $corner $sample] [dict get $after $corner $sample]\n"
+    }
+    set path [file join $work offsets_$corner.dat]
+    spit $path $data
+    incr index
+    lappend series "'$path' using 1:2 with points pt 7 ps 0.8 lc $index title 'before trim, $corner' noenhanced"
+    lappend series "'$path' using 1:3 with points pt 4 ps 0.8 lc $index title 'after trim, $corner' noenhanced"
 }
-set data ""
-foreach sample [lsort -integer [dict keys $before]] {
-    append data "$sample [dict get $before $sample] [dict get $after $sample]\n"
-}
-spit [file join $work offsets.dat] $data
+lappend series "1.0 lc rgb 'red' dashtype 2 title 'limit after trim'"
 plot offsets "$style
 set output '[file join $out offset_trim.png]'
 set xlabel 'mismatch sample'
 set ylabel '|input-referred offset| at gain 4 (mV)'
 set yrange \[0:10\]
 set key top right
-plot '[file join $work offsets.dat]' using 1:2 with points pt 7 ps 0.7 title 'before trim', \\
-     '' using 1:3 with points pt 5 ps 0.7 title 'after trim', 1.0 lc rgb 'red' dashtype 2 title 'limit after trim'
+plot [join $series {, }]
 "
 
 # Draw the DAC's transfer

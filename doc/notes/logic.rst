@@ -55,7 +55,7 @@ OpenROAD flow. You run them, after ``make logic``, with
 
    make logic-bench
 
-which calls ``signoff sim signoff/nookgain.toml logic flow --corner tt``.
+which calls ``signoff sim signoff/nookgain.toml logic flow --corner tt -j 1``.
 ``make flow`` runs the flow script alone into build/flow. The logic bench
 fails at once if build/logic/pga_trim.v is older than rtl/pga_trim.sv or
 logic/synth.tcl, so a stale netlist is never tested. Note that a git
@@ -229,24 +229,29 @@ applied, the bench counted 238 failed checks (``failures = 238``), and the
 reset test still printed ``unknown_outputs = 0``, because the fault leaves
 every register reset.
 
-@FAULT_RUN@
+In the CI run on 62a07fd, signoff's faults check planted the patch in a copy,
+rebuilt the logic and ran the row logic_bench, which failed, while the row
+held without the patch. A run of ``signoff run signoff/nookgain.toml --only
+faults`` at two jobs first ran every row without faults and did not end
+within signoff's 60 minutes, so that check is only worth running on the whole
+machine.
 
 Residual of the search with the model
 -------------------------------------
 
 The search keeps a bit while the offset with the search cell on is above
 zero, so it ends on the highest code at which that offset is still positive.
-The model's search cell (search_step, -0.397 mV) has the same sign as its LSB
-(lsb, -0.795 mV), so with the model's typical parameters that code leaves
-0.5 to 1.5 LSB (0.40 to 1.19 mV at the OTA input) once the search cell is off,
-always positive, wherever the search ends above code 0. At zero offset the
-search ends on code 15 with one LSB left, although code 16 leaves none. A
-search cell of the opposite sign leaves at most half an LSB of either sign,
-which is what the architecture describes and what the transistor trim bench
-shows (at most 0.48 mV at the OTA input in its mismatch runs). The bench's
-tolerance of one code holds in either case, so it passes.
-
-@SIGN_RUN@
+The first typical parameters of the model gave its search cell (search_step)
+the same sign as its LSB, a guess made before the model bench had measured
+it. With them every search that ended above code 0 left 0.5 to 1.5 LSB, always
+positive, and at zero offset it ended on code 15 with one LSB left. The model
+bench measured the search cell at +0.392 mV against an LSB of -0.787 mV at tt,
+and the model's typical parameters now hold those figures. The search then
+leaves at most half an LSB of either sign, as the architecture describes under
+Operation and as the transistor trim bench shows (at most 0.48 mV at the OTA
+input in its mismatch runs). In the bench run on the model's current
+parameters the largest residual within the reach was 0.3935 mV (0.50 LSB), in
+the cases that tie two codes.
 
 Failures met
 ------------

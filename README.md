@@ -13,9 +13,12 @@ blanking and wakes within 1.5 us.
 The core (OTA, common-mode feedback and trim DAC) is drawn in Magic and
 simulated from its extraction inside the whole amplifier, at the typical,
 slow-cold and fast-hot corners, and the other blocks are transistors from
-their schematics. The real-number model, the logic's own bench and flow, the
-datasheet and some planted faults are not built yet (see
-[Open items](#open-items)).
+their xschem schematics, drawn as circuits. A real-number SystemVerilog model
+(rtl/pga_model.sv) takes its parameters from transistor runs at each corner
+and serves your chip simulations and the trim logic's own testbench. The
+trim logic also passes a reset test in Icarus and the kit's stock OpenROAD
+flow. The [datasheet](doc/datasheet.md) gives the pins, the results, the main
+curves and the tester's trim steps.
 
 ## Block diagram
 
@@ -70,42 +73,60 @@ at every gain.
 ## Results
 
 The figures below come from `signoff run signoff/nookgain.toml` in the run
-of .ci/run on revision 87c8093. Every bench simulates the core (pga_core)
+of .ci/run on revision 62a07fd. Every bench simulates the core (pga_core)
 from the extraction of its layout (transistors with their junction areas and
 Magic's C-only parasitics, parallel fingers merged), and pga_bias, pga_sc,
 pga_comp and the trim logic's kit cells from their schematic netlists, with
-estimated wire loads on the leaf cells. None comes from the model, which
-is not built yet. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
-res and cap high), ff_hot (ff, 1.98 V, 85 C, res and cap low).
+the estimated wire loads drawn in the leaf schematics. The model row compares
+the real-number model with those transistors, and the logic rows come from
+Icarus and the stock OpenROAD flow. Corners: tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V, 85 C, res and cap low).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| worst gain error at gains 1, 2, 4 (%) | at most 1 | 0.279 | 0.307 | 0.306 | pga |
-| settling at gain 4, 1 V step to 0.1% (ns) | at most 160 | 110.3 | 153.3 | 84.5 | settle |
+| worst gain error at gains 1, 2, 4 (%) | at most 1 | 0.279 | 0.306 | 0.306 | pga |
+| settling at gain 4, 1 V step to 0.1% (ns) | at most 160 | 110.3 | 153.3 | 84.0 | settle |
 | gain error at gain 4 (%) | at most 1 | 0.274 | 0.298 | 0.292 | gain |
-| trimmed offset at gain 4, worst of 10 samples (mV) | at most 1.0 | 0.42 | 0.48 | 0.50 | trim |
-| untrimmed offset at gain 4, worst of 10 samples (mV) | reported | 7.89 | 8.79 | 7.41 | trim |
-| trim reach beyond the untrimmed offset, least of 10 (mV) | at least 0 | 7.02 | 6.22 | 7.49 | trim |
-| offset with the code trimmed at tt, worst of 10 (mV) | at most 1.5 (stretch) | 0.42 | 1.02 | 0.71 | trim |
+| trimmed offset at gain 4, worst of 10 samples (mV) | at most 1.0 | 0.40 | 0.42 | 0.50 | trim |
+| untrimmed offset at gain 4, worst of 10 samples (mV) | reported | 7.90 | 8.81 | 7.43 | trim |
+| trim reach beyond the untrimmed offset, least of 10 (mV) | at least 0 | 7.01 | 6.22 | 7.48 | trim |
+| offset with the code trimmed at tt, worst of 10 (mV) | at most 1.5 (stretch) | 0.40 | 1.03 | 0.70 | trim |
 | trim DAC largest step (mV) | at most 0.8 | 0.795 | 0.796 | 0.794 | trimdac |
 | trim DAC reach each way (mV) | at least 12 | 12.22 | 12.20 | 12.24 | trimdac |
 | phase margin, differential loop at gain 1 (deg) | at least 55 | 96.1 | 96.3 | 96.7 | loop |
 | phase margin, common-mode loop, worst state (deg) | at least 45 | 63.2 | 66.2 | 59.5 | loop |
-| wake-up to 0.1% (us) | at most 1.5 | 0.59 | 0.64 | 0.59 | wake |
-| supply current amplifying (uA) | at most 400 at tt | 352 | | | supply |
+| wake-up to 0.1% (us) | at most 1.5 | 0.59 | 0.79 | 0.59 | wake |
+| supply current amplifying (uA) | at most 400 at tt | 356 | | | supply |
 | power-down current (uA) | at most 1 at ff_hot | | | 0.39 | pdcur |
 | bias start-up after a slow ramp (us) | at most 1.5 | 0 | 0 | 0 | startup |
 | input-referred noise at gain 4, estimate (uVrms) | at most 200 (stretch) | 168 | 147 | 190 | noise |
+| model against transistors, settled output at gain 4 (mV) | at most 1 | 0.027 | 0.026 | 0.069 | model |
+
+| row | limit | figure | bench |
+|---|---|---|---|
+| failed checks of the trim logic's testbench around the model | 0 | 0 | logic |
+| unknown outputs of the trim logic after reset, RTL and netlist | 0 | 0 | logic |
+| routing and antenna violations after the stock flow | 0 | 0 | flow |
+| worst setup slack, slow and fast corners, 5% derate (ns) | at least 0 | 188.34 | flow |
+| worst hold slack, slow and fast corners, 5% derate (ns) | at least 0 | 0.178 | flow |
 
 The supply and power-down rows run only at the corner where the
-specification sets them. Signoff marks the power-down row as met on the
-schematic, because its bench holds the trim logic as kit cells, which are
-not laid out yet. The noise is an estimate from .noise of the p2 network
-plus kT/C of the summing nodes (1.45 pF assumed), not a periodic noise
-analysis. Wake-up is read at the ADC's sampling instants, and its release
-of pd is swept over one clock period in 50 ns steps. Start-up prints 0
-because the reference is within 1% of its running current before the 20 us
-supply ramp ends.
+specification sets them, and the logic and flow rows once, because no analog
+corner bears on them (the flow times its own slow and fast Liberty corners,
+ss_n40C_1v60 and ff_n40C_1v95). Signoff marks the power-down row as met on
+the schematic, because its bench holds the trim logic as kit cells, which are
+not laid out. The noise is an estimate from .noise of the p2 network plus
+kT/C of the summing nodes (1.45 pF assumed), not a periodic noise analysis.
+Wake-up is read at the ADC's sampling instants, and its release of pd is
+swept over one clock period in 50 ns steps. Start-up prints 0 because the
+reference is within 1% of its running current before the 20 us supply ramp
+ends. Against the run on 87c8093, before the phase generator became kit
+cells, the wake-up at ss_cold rose from 0.64 to 0.79 us, the supply
+current from 352 to 356 uA, and the worst gain error toward a swing end in
+the mismatch samples from 0.350 to 0.357%. The settling at ff_hot fell from
+84.5 to 84.0 ns, and the offsets of the mismatch samples moved by up to
+0.06 mV. The other figures moved by at most one unit of the last digit
+shown.
 
 The project's own rows, from the same run, hold as well except one stretch
 row:
@@ -118,7 +139,7 @@ row:
 | worst gain error at ff, 1.62 V, 85 C (%) | at most 1 | 0.738 | ff_hot at 1.62 V | pga |
 | error of a sample with g changed in p2, and of the next (%) | at most 1 | 0.021 | ff_hot | pga |
 | output common mode off vcm, each mismatch sample (mV) | at most 50 | 27.7 | ss_cold sample 7 | trim |
-| gain error toward either swing end, each mismatch sample (%) | at most 1 | 0.350 | ss_cold sample 4 | trim |
+| gain error toward either swing end, each mismatch sample (%) | at most 1 | 0.357 | ss_cold sample 4 | trim |
 | trim DAC reach each way, each mismatch sample (mV) | at least 12 | 12.03 | ss_cold sample 1 | trimdac |
 | trim DAC largest step, each mismatch sample (mV) | at most 0.8 (stretch) | 0.981, missed in all 30 | ss_cold sample 9 | trimdac |
 | summing node to both outputs, worse side (fF) | at most 0.5 | 0 | extracted core | coupling |
@@ -147,31 +168,56 @@ on 87c8093 with the build already made):
 make typical
 ```
 
-Run the tests of the extractors (settling, offset, trim reach, coupling and
-the common-mode loop break):
+Run the tests of the extractors (settling, offset, trim reach, coupling, the
+common-mode loop break, and the model bench's slew, time constant and
+comparison):
 
 ```
 make test
 ```
 
+Run the trim logic's reset test, its testbench around the model and the
+stock OpenROAD flow (about one minute; the flow's outputs go to the run
+folder under build/logic-bench, never into `$FLOW_HOME`):
+
+```
+make logic-bench
+```
+
+Make the datasheet's plots in doc/plots. They need gnuplot (`apt-get install
+gnuplot-nox`), and the offsets of the mismatch run that `make mismatch` leaves
+in build/mismatch (or name another run's values with `MISMATCH_VALUES=`):
+
+```
+make plots
+```
+
 ## Sign-off
 
 `signoff` is a tool this project needs, and two configurations are signed
-off with it. Only a last line of SIGNOFF PASS is signed off. Both runs end
-SIGNOFF OPEN while items stand in signoff/pending, which CI prints.
+off with it. Only a last line of SIGNOFF PASS is signed off. A run ends
+SIGNOFF OPEN while an item of its configuration stands in signoff/pending,
+which CI prints.
 
 | configuration | what it holds |
 |---|---|
 | signoff/nookgain.toml | the whole amplifier: every bench at every corner, ten fixed-seed mismatch samples on the trim and trim DAC rows, the planted faults |
 | signoff/core.toml | the drawn core alone: DRC (the kit's KLayout deck and Magic's full rules), LVS against the schematic, C-only extraction, and the trim DAC's step |
 
-In the CI run on 87c8093 the core passed DRC, LVS and extraction, and its
-one row (largest trim DAC step, 0.794 to 0.796 mV) stays open. It was met
-on the extracted core at every corner, but its bench needs the bias
-generator, which is not drawn, so signoff counts it as met on the schematic
-only. The core measures 46,388 um2. Both planted faults (a gain decode
-moved ahead of its retiming, and the summing-node wires run beside the
-outputs in the layout) made their rows fail.
+In the CI run on 62a07fd the whole amplifier ended SIGNOFF PASS: every
+row held at every corner (the stretch row of the DAC's largest step under
+mismatch is printed as missed and gates nothing), and all four planted
+faults made their rows fail. They are a gain decode moved ahead of its
+retiming (gain_change), the summing-node wires run beside the outputs in the
+layout (summing_coupling), one reference resistor of the bias generator
+drawn ten times too long, which slows the slew and bandwidth that the model
+takes (settle_g4, missed at ss_cold), and the comparator's decision read
+with the wrong sense in the trim logic (logic_bench). The core passed DRC,
+LVS and extraction, and its one row (largest trim DAC step, 0.794 to
+0.796 mV) stays open. It was met on the extracted core at every corner, but
+its bench needs the bias generator, which is not drawn, so signoff counts it
+as met on the schematic only, and the core ends SIGNOFF OPEN. The core
+measures 46,388 um2.
 
 Both configurations simulate the core from the project's own extraction
 (layout/extract.tcl), which merges parallel fingers into one instance each
@@ -198,18 +244,35 @@ the verification notes:
   0.738% and the least Vds - Vdsat 55.4 mV, both at 1.62 V, 85 C with res
   and cap low.
 
-CPU time (finding D8 of the design review): the run of .ci/run on 87c8093,
-on a clean clone with an empty HOME and 8 cores, took 1,355 s (22.6
-minutes) of wall time and 9,599 s (160 minutes) of CPU time, 1,269 s of the
-wall time in the spec checks of `signoff run signoff/nookgain.toml`, where
-the 30 trim samples cost the most. One trim sample (one ngspice thread with
-Icarus) ran for 163 to 178 s at tt and 264 to 294 s at the other corners,
-where the search is first repeated at tt. These are wall times of each
-sample's decks with the other samples running beside them, so they bound
-its CPU time from above. A second run of .ci/run on 4935c91, which only
-clears the old layout outputs before Magic runs, took 1,332 s of wall time
-and 160 minutes of CPU time, and its figures agree with the tables above
-to the digits shown.
+Neither run was repeated after the leaf schematics were redrawn and the phase
+generator of pga_sc became kit cells, so both describe the earlier
+transistor-level phase generator.
+
+CI time (finding D8 of the design review): the run of .ci/run on 62a07fd,
+on a clean clone with an empty HOME and 8 cores, took 1,895 s (31.6
+minutes) of wall time, over the 30 minutes aimed at. Its CPU time was not
+measured. The spec checks of `signoff run signoff/nookgain.toml` took
+1,629 s and the faults 228 s; the build, the tests and the core's
+configuration took the rest. What costs the time:
+
+- The 30 trim samples. One sample (one ngspice thread with Icarus) ran for
+  204 to 229 s at each corner, and at ss_cold and ff_hot the search is first
+  repeated at tt, which took 133 to 165 s more. These are wall times with the
+  other runs beside them, so they bound the CPU time from above. In the run
+  on 87c8093, before the phase generator became kit cells, a tt sample took
+  163 to 178 s.
+- The wake bench, eight releases of pd a corner, about 7 minutes at each
+  corner, which signoff starts after the trim samples.
+- The model bench, new in this revision, 593 s of its two transistor runs
+  over the three corners.
+- The faults: the settling row at three corners for the bias slip, the pga
+  bench at three corners for the gain decode, the coupling bench and the
+  logic bench.
+
+The stock flow took 93 s and the logic bench 34 s. The phase generator's
+first kit-cell version, with chains of 25 delay cells, made the trim samples
+3.7 times slower in a CI run that was stopped after 27 minutes; the pga_sc
+notes give the cause and the fix.
 
 ## Layout of the repository
 
@@ -218,13 +281,14 @@ to the digits shown.
 | cells | leaf cells: xschem schematics and symbols drawn by hand, with the estimated wire loads as capacitors; pga_trimdac is typed out by tools/gen_trimdac.tcl |
 | spice | the hand-written top level (pga.spice) and the bench's ADC front end |
 | layout | the core's layout (pga_core.tcl), its extraction for simulation (extract.tcl), and the render of its picture |
-| rtl | the trim search in SystemVerilog |
-| logic | synthesis of the trim logic to kit cells, and its conversion to SPICE |
-| benches | ngspice decks, one a bench; include/ holds shared set-ups |
-| tcl | the extractors (package measure: settling, offset, trim reach, coupling, the common-mode loop break), and the trim, loop and coupling benches |
+| rtl | the trim search and the real-number model of the amplifier, in SystemVerilog |
+| logic | synthesis of the trim logic to kit cells, its conversion to SPICE, and its run through the stock OpenROAD flow (flow.tcl, flow.mk, pga_trim.sdc) |
+| benches | ngspice decks, one a bench, and the trim logic's testbench and reset test; include/ holds shared set-ups |
+| tcl | the extractors (package measure: settling, offset, trim reach, coupling, the common-mode loop break, step response and stimulus), and the trim, loop, coupling, model and logic benches |
 | tests | tcltest tests of the extractors; cases/ holds the raw files typed out by cases/generate.tcl and small netlists written for the coupling and loop-break tests; faults/ holds the planted faults |
 | signoff | the configuration, the locked limits and the open items |
-| doc | the design review table, the notes on each cell, the schematics, the layout and the verification, the picture of the drawn core (make layout-png) and those of the core's schematics (make schematic-png) |
+| tools | the trim DAC's schematic writer, the netlister, the schematic renderer, the datasheet plots, the phase check of pga_sc, and the netgen comparison of pga_sc with its earlier netlist |
+| doc | the datasheet and its plots (doc/plots, made by tools/plots.tcl), the design review table, the notes on each cell, the schematics, the model, the logic, the layout and the verification, the picture of the drawn core (make layout-png) and those of the schematics (make schematic-png) |
 
 ## Open items
 

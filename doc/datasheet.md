@@ -1,0 +1,211 @@
+# nookgain datasheet
+
+nookgain is a fully differential switched-capacitor programmable-gain
+amplifier for the column readout of a CMOS image sensor, on SKY130. It
+amplifies the change of its input between the two halves of a clock period
+(correlated double sampling) by 1, 2 or 4 at 2.5 MS/s and drives the 1 pF
+sampling capacitors of an ADC. It powers down during line blanking, and its
+offset is trimmed in production by a 5-bit current DAC in its folded-cascode
+OTA, which an on-chip binary search sets.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp, inn | analog in | column signal; the input change between S1 opening and the end of p2 is amplified, full scale +/-0.5/G V differential |
+| outp, outn | analog out | to the ADC's sampling capacitors, 1 pF per side; common mode 0.8 V, full scale +/-0.5 V differential |
+| vcm | analog in | 0.8 V common-mode reference from the chip; draws under 1 uA |
+| clk | digital in | 2.5 MHz sampling clock, 50% duty cycle; high = amplify (p2) |
+| pd | digital in | power-down, high = off |
+| g[1:0] | digital in | gain: 00 = 1, 01 = 2, 10 = 4; 11 acts as 10 |
+| rst_n | digital in | asynchronous reset of the trim logic, active low; the code goes to 10000 |
+| trim | digital in | a rising edge starts the offset search |
+| code_in[4:0], code_load | digital in | a stored code, loaded at a rising clk edge while code_load is high and no search runs |
+| code[4:0] | digital out | the trim code in use |
+| done | digital out | high once a search has finished, low from its start and after reset |
+
+All digital inputs are CMOS levels of the supply. The ADC should track the
+outputs while clk is high and sample at the falling edge of clk.
+
+## Modes
+
+| mode | set by | what happens |
+|---|---|---|
+| amplify | pd low, no search | clk low (p1): the summing nodes and the feedback capacitors sit on vcm and the outputs are shorted. clk high (p2): the loop closes and the outputs settle to G times the input change since clk rose. |
+| gain change | g[1:0] | the new gain is retimed at the falling edge of clk and applies from the next p2; the sample in which g changes keeps the old gain |
+| power-down | pd high | the bias and the OTA are off, the switches hold their p1 state, and the trim code is kept; the bias restarts within 0.17 us of pd falling, and the output is held within 0.1% at most 0.79 us after it (wake-up limit 1.5 us) |
+| trim | rising edge on trim | the inputs are held on vcm, the feedback is opened, and the logic searches the code over 15 clock periods (see below); the outputs carry no valid sample |
+
+## Results
+
+Every figure below comes from `signoff run signoff/nookgain.toml` in the CI
+run of .ci/run on revision 62a07fd, on the whole amplifier at three corners:
+tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff,
+1.98 V, 85 C, res and cap low). The source column says what was simulated.
+"Extracted" is the core (OTA, common-mode feedback, trim DAC) from its drawn
+layout with C-only parasitics, and the bias generator, switched-capacitor
+network, comparator and the trim logic's kit cells from their schematics.
+"Schematic" marks a row that signoff holds as met on the schematic because
+its bench holds a cell that is not laid out.
+
+| parameter | condition | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|---|
+| settling at gain 4 (ns) | 1 V differential step to 0.1%, 1 pF load | at most 160 | 110.3 | 153.3 | 84.0 | extracted |
+| gain error at gain 4 (%) | 2.5 MS/s, +-0.4 V out | within 1 | 0.274 | 0.298 | 0.292 | extracted |
+| worst gain error, gains 1, 2, 4 (%) | 2.5 MS/s, full scale | within 1 | 0.279 | 0.306 | 0.306 | extracted |
+| offset after trim (mV) | input-referred, gain 4, worst of 10 mismatch samples | at most 1.0 | 0.40 | 0.42 | 0.50 | extracted |
+| offset before trim (mV) | the same samples, code 10000 | reported | 7.90 | 8.81 | 7.43 | extracted |
+| offset with the code trimmed at tt (mV) | worst of 10 samples | at most 1.5 (stretch) | 0.40 | 1.03 | 0.70 | extracted |
+| trim DAC step (mV) | largest of 31, at the OTA input, nominal | at most 0.8 | 0.795 | 0.796 | 0.794 | extracted |
+| trim DAC reach (mV) | each way, at the OTA input, nominal | at least 12 | 12.22 | 12.20 | 12.24 | extracted |
+| trim reach beyond the untrimmed offset (mV) | least of 10 samples | at least 0 | 7.01 | 6.22 | 7.48 | extracted |
+| phase margin, differential loop (deg) | gain 1 | at least 55 | 96.1 | 96.3 | 96.7 | extracted |
+| phase margin, common-mode loop (deg) | worst of amplify, reset and trim | at least 45 | 63.2 | 66.2 | 59.5 | extracted |
+| wake-up (us) | pd falling to output held within 0.1% | at most 1.5 | 0.59 | 0.79 | 0.59 | extracted |
+| supply current (uA) | amplifying, 2.5 MS/s | at most 400 at tt | 356 | | | extracted |
+| power-down current (uA) | digital inputs held | at most 1 at ff_hot | | | 0.39 | schematic |
+| bias start-up (us) | after a 20 us supply ramp | at most 1.5 | 0 | 0 | 0 | schematic |
+| input-referred noise (uVrms) | gain 4, estimate from .noise plus kT/C | at most 200 (stretch) | 168 | 147 | 190 | extracted |
+| model against transistors (mV) | settled output at gain 4, ten levels | at most 1 | 0.027 | 0.026 | 0.069 | model and extracted |
+
+In the core's own configuration, signoff counts the DAC step as met on the
+schematic only, because its bench holds the bias generator, which is not
+drawn.
+The noise is an estimate, because ngspice has no periodic noise analysis: the
+.noise of the p2 network plus kT/C of the summing nodes. The largest trim DAC
+step under mismatch exceeds 0.8 mV in every sample (0.809 to 0.981 mV), which
+a stretch row of the project records; the half-LSB search still keeps every
+trimmed offset under 1.0 mV.
+
+The trim logic was judged in the same run:
+
+| parameter | limit | figure | source |
+|---|---|---|---|
+| failed checks of its testbench around the model | 0 | 0 | Icarus, RTL and model |
+| outputs unknown after reset | 0 | 0 | Icarus, RTL and gate-level netlist |
+| routing and antenna violations after the stock flow | 0 | 0 | OpenROAD, sky130hd |
+| worst setup slack at ss_n40C_1v60 and ff_n40C_1v95, 5% derate (ns) | at least 0 | 188.34 | OpenROAD |
+| worst hold slack, the same corners (ns) | at least 0 | 0.178 | OpenROAD |
+
+## Curves
+
+The plots come from `make plots` (tools/plots.tcl), which runs the settle,
+trimdac and model benches at tt on the amplifier with its core extracted from
+the layout, and reads the trim offsets of a mismatch run.
+
+![Settling at gain 4](plots/settling_g4.png)
+
+Settling at gain 4 at tt: the output difference for an input step that takes
+it from -0.5 to +0.5 V in a long p2, and its error against the final value.
+The error falls below 0.1% of 1 V within 160 ns (settle bench).
+
+![Gain error against output level](plots/gain_error_g4.png)
+
+Gain error at gain 4 against the output level at tt, from the ten samples of
+the model bench's agreement run: the transistors, and the model with the
+parameters measured at tt.
+
+![Offset before and after trim](plots/offset_trim.png)
+
+Input-referred offset at gain 4 of each sample of a 100-sample mismatch run at
+tt, before trim (code 10000) and after the search.
+
+![Trim DAC transfer](plots/dac_transfer.png)
+
+Offset that the trim DAC adds at the OTA input against the code, at tt
+(trimdac bench). Higher codes lower the output.
+
+![Layout of the core](pga_core_layout.png)
+
+The drawn core: folded-cascode OTA with its common-centroid input pair and
+folding sources, the split-pair common-mode feedback and the trim DAC.
+
+
+## Real-number model
+
+rtl/pga_model.sv is a real-number SystemVerilog model of the amplifier for
+your chip simulations. Its ports are those of the amplifier without the trim
+logic: inp, inn, vcm, outp and outn are `real`, and clk, pd, g[1:0],
+code[4:0], search, trim_mode, out_reset and decision are logic. Connect
+rtl/pga_trim.sv between them as the macro does. The model runs in Icarus
+Verilog (`iverilog -g2012`) and in any simulator that accepts real ports.
+
+| parameter | meaning | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| gain_error | relative gain error, the same at gains 1, 2 and 4 | -2.739e-3 | -2.978e-3 | -2.921e-3 |
+| tau_ns | closed-loop time constant in p2 (ns) | 13.65 | 18.62 | 10.42 |
+| slew_v_ns | slew limit of the output difference (V/ns) | 0.0397 | 0.0299 | 0.0566 |
+| noise_gain | output offset over OTA input offset | 5.820 | 5.725 | 5.941 |
+| offset | OTA input offset at code 10000 (V), nominal sample | -0.391e-3 | -0.389e-3 | -0.393e-3 |
+| lsb | OTA input offset per code step (V) | -0.787e-3 | -0.786e-3 | -0.788e-3 |
+| search_step | OTA input offset of the search cell (V) | 0.392e-3 | 0.391e-3 | 0.393e-3 |
+| output_cm | output common mode off vcm (V) | -9.5e-3 | -17.3e-3 | -1.6e-3 |
+| ready_ns | from pd falling to a biased OTA (ns) | 136 | 167 | 133 |
+
+The columns come from the model bench in the CI run on 62a07fd, which
+measured them on the amplifier with the extracted core. `offset` there is that
+of the nominal sample, whose OTA has no mismatch. Set your own untrimmed offset
+with the model's `set_offset` task, or with an `offset` line in the file.
+
+Pass a parameter file with `+pga_params=FILE`, one `name = value` a line.
+The model bench writes one for each corner (pga_model.params in its run
+folder). Without a file the model uses the tt column.
+
+## Offset trim in production
+
+The offset search runs on the chip. Your tester supplies the clock, starts
+the search, reads the code, stores it (in fuses, for example), and restores
+it at every power-up. Every time below is in periods of clk (400 ns at
+2.5 MHz), counted in rising edges of clk.
+
+### Trim sequence
+
+1. Power the amplifier with clk running at 2.5 MHz, vcm at 0.8 V and pd low.
+   Wait at least 4 clock periods, so that the bias has started.
+2. Pull rst_n low for at least one clock period and release it. The code is
+   now 10000 and done is low.
+3. Raise trim. The logic synchronises it over two rising edges of clk and
+   starts the search at the third: trim_mode rises, and the inputs no longer
+   affect the outputs. Keep trim high until done rises, then lower it. Only
+   its rising edge starts a search, so a trim that stays high does not
+   restart one.
+4. Wait for done. The search takes three clock periods for each of the five
+   bits (one of output reset and two of integration), so done rises at the
+   18th rising edge of clk after trim rises. Wait at least 20 periods before
+   you read a timeout as a failure.
+5. Read code[4:0] while done is high, and store it.
+6. Lower trim. The amplifier amplifies again from the next clock period with
+   the new code.
+
+| step | pins | time from the rising edge of trim |
+|---|---|---|
+| start of search | trim_mode high, code 10000, done low | 3rd rising edge of clk |
+| each bit, from bit 4 down | one period of output reset, two of integration, decision at the edge that ends them | 3 periods a bit |
+| end of search | done high, code final, amplify resumes | 18th rising edge of clk |
+
+A rising edge of trim or a code_load during a search is ignored, and a
+search that starts at the same clock edge as a code_load wins. Pulling rst_n
+low during a search stops it, returns the code to 10000 and leaves done low.
+Keep trim low while you release rst_n, because the reset also clears the
+synchroniser, so a trim that is still high is taken as a new edge and starts
+a search at the third rising edge after the release.
+
+### Restoring the code at power-up
+
+1. Pull rst_n low and release it, as in step 2 above.
+2. Put the stored code on code_in[4:0] and hold code_load high across one
+   rising edge of clk, with trim low. code[4:0] takes the stored code at
+   that edge.
+3. Lower code_load. The code holds until the next reset or search.
+
+### Checks after trim
+
+- done is high within 20 clock periods of the trim edge.
+- code[4:0] is neither 00000 nor 11111. A code at either end means the
+  untrimmed offset may lie beyond the DAC's reach (at least 12 mV at the OTA
+  input), so reject the part.
+- With the code loaded, gain 4 and the inputs held still, the output
+  difference sampled by the ADC is within 4 mV, which is 1.0 mV referred to
+  the input at gain 4.
+- The code read back after a code_load equals the stored one.
