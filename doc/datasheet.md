@@ -90,9 +90,10 @@ The trim logic was judged in the same run:
 
 ## Curves
 
-The plots come from `make plots` (tools/plots.tcl), which runs the settle,
-trimdac and model benches at tt on the amplifier with its core extracted from
-the layout, and reads the trim offsets of a mismatch run.
+tools/plots.tcl made these plots from the run folders of the CI run on
+62a07fd: the settle, trimdac and model benches at tt and the trim bench's ten
+mismatch samples at each corner, all on the amplifier with its core extracted
+from the layout. `make plots` makes them again from runs of your own.
 
 ![Settling at gain 4](plots/settling_g4.png)
 
@@ -108,8 +109,8 @@ parameters measured at tt.
 
 ![Offset before and after trim](plots/offset_trim.png)
 
-Input-referred offset at gain 4 of each sample of a 100-sample mismatch run at
-tt, before trim (code 10000) and after the search.
+Input-referred offset at gain 4 of each of the ten fixed-seed mismatch samples
+at each corner, before trim (code 10000) and after the search at that corner.
 
 ![Trim DAC transfer](plots/dac_transfer.png)
 
