@@ -103,6 +103,18 @@ proc buffer {first second column in middle out} {
     name_wire [expr {$column + 120}] $logic_node $middle
 }
 
+# Gate column of the right-hand pair, from the top PMOS to the bottom NMOS
+proc right_gate {right net} {
+    global row_top row_bottom
+    set gate [expr {$right + 60}]
+    wire [expr {$right + 40}] $row_top $gate $row_top
+    wire $gate $row_top $gate -1060
+    wire $gate -1060 $gate $row_bottom
+    wire $gate $row_bottom [expr {$right + 40}] $row_bottom
+    wire $gate -1060 [expr {$gate + 20}] -1060
+    label [expr {$gate + 20}] -1060 $net 1
+}
+
 # NAND: input a on the left column with the output node, input b on the
 # mirrored right column with the lower NMOS
 proc nand {name column a b out} {
@@ -134,13 +146,7 @@ proc nand {name column a b out} {
     wire $gate $row_stack [expr {$column - 40}] $row_stack
     wire [expr {$gate - 20}] -1060 $gate -1060
     label [expr {$gate - 20}] -1060 $a
-    set gate [expr {$right + 60}]
-    wire [expr {$right + 40}] $row_top $gate $row_top
-    wire $gate $row_top $gate -1060
-    wire $gate -1060 $gate $row_bottom
-    wire $gate $row_bottom [expr {$right + 40}] $row_bottom
-    wire $gate -1060 [expr {$gate + 20}] -1060
-    label [expr {$gate + 20}] -1060 $b 1
+    right_gate $right $b
     body_to_rail $column $row_top $rail_vdd 0
     body_label $column $row_stack vss 0
     body_label $right $row_top vdd 1
@@ -178,13 +184,7 @@ proc nor {name column a b out} {
     wire $gate $row_bottom [expr {$column - 40}] $row_bottom
     wire [expr {$gate - 20}] -1000 $gate -1000
     label [expr {$gate - 20}] -1000 $a
-    set gate [expr {$right + 60}]
-    wire [expr {$right + 40}] $row_top $gate $row_top
-    wire $gate $row_top $gate -1060
-    wire $gate -1060 $gate $row_bottom
-    wire $gate $row_bottom [expr {$right + 40}] $row_bottom
-    wire $gate -1060 [expr {$gate + 20}] -1060
-    label [expr {$gate + 20}] -1060 $b 1
+    right_gate $right $b
     body_label $column $row_series vdd 0
     body_to_rail $column $row_bottom $rail_mid 0
     body_to_rail $right $row_top $rail_vdd 1
