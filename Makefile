@@ -6,7 +6,7 @@ LEAVES  := pga_core pga_bias pga_sc pga_comp
 SUBS    := pga_ota pga_cmfb pga_trimdac
 TCLSH   ?= tclsh
 CONFIG  := signoff/nookgain.toml
-BENCHES := pga gain settle trimdac loop wake supply pdcur startup noise trim coupling
+BENCHES := pga gain settle trimdac loop wake supply pdcur startup noise trim coupling model logic flow
 
 NETLISTS := $(foreach c,$(LEAVES),$(BUILD)/sim/$(c).spice)
 
