@@ -160,9 +160,10 @@ tcl make`). `make all` builds the netlists, the trim logic, the core's
 layout (build/layout/pga_core.gds) and its extraction for simulation.
 
 Run the whole amplifier at typical and print its table (every bench at tt,
-the trim bench on its nominal sample, the core from its extraction; 14 CPU
-minutes and 5.6 minutes of wall time on 8 cores in a run of `make typical`
-on 87c8093 with the build already made):
+the trim bench on its nominal sample, the core from its extraction). A run
+of `make typical` on 87c8093, before the model, logic and flow benches were
+added, took 14 CPU minutes and 5.6 minutes of wall time on 8 cores with the
+build already made; it was not timed since.
 
 ```
 make typical
