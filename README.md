@@ -249,31 +249,32 @@ Neither run was repeated after the leaf schematics were redrawn and the phase
 generator of pga_sc became kit cells, so both describe the earlier
 transistor-level phase generator.
 
-CI time (finding D8 of the design review): the run of .ci/run on 62a07fd,
-on a clean clone with an empty HOME and 8 cores, took 1,895 s (31.6
-minutes) of wall time, over the 30 minutes aimed at. Its CPU time was not
-measured. The spec checks of `signoff run signoff/nookgain.toml` took
-1,629 s and the faults 228 s; the build, the tests and the core's
-configuration took the rest. What costs the time:
+CI time (finding D8 of the design review): the run of .ci/run on 3d27162,
+on a clean clone with an empty HOME and 8 cores, took 1,694 s (28.2
+minutes) of wall time and 11,700 s (195 minutes) of CPU time. The spec
+checks of `signoff run signoff/nookgain.toml` took 1,426 s and the faults
+234 s; the build, the tests and the core's configuration took the rest. Its
+figures equal those of the run on 62a07fd in the tables above to the digits
+shown. 3d27162 differs from 62a07fd only in the order of the benches in the
+configuration, which signoff does not follow (it starts them in the order of
+the rows), so the next commit put the order back. What costs the time:
 
 - The 30 trim samples. One sample (one ngspice thread with Icarus) ran for
-  204 to 229 s at each corner, and at ss_cold and ff_hot the search is first
-  repeated at tt, which took 133 to 165 s more. These are wall times with the
-  other runs beside them, so they bound the CPU time from above. In the run
-  on 87c8093, before the phase generator became kit cells, a tt sample took
-  163 to 178 s.
-- The wake bench, eight releases of pd a corner, about 7 minutes at each
+  170 to 208 s at each corner, and at ss_cold and ff_hot the search is first
+  repeated at tt, which took 115 to 147 s more. These are wall times with
+  the other runs beside them, so they bound the CPU time from above.
+- The wake bench, eight releases of pd a corner, about 6 minutes at each
   corner, which signoff starts after the trim samples.
-- The model bench, new in this revision, 593 s of its two transistor runs
-  over the three corners.
+- The model bench, 511 s of its two transistor runs over the three corners.
 - The faults: the settling row at three corners for the bias slip, the pga
   bench at three corners for the gain decode, the coupling bench and the
   logic bench.
 
-The stock flow took 93 s and the logic bench 34 s. The phase generator's
-first kit-cell version, with chains of 25 delay cells, made the trim samples
-3.7 times slower in a CI run that was stopped after 27 minutes; the pga_sc
-notes give the cause and the fix.
+The stock flow took 65 s and the logic bench 32 s. The run on 62a07fd took
+1,895 s, with its trim samples at 204 to 229 s; the machine was not reserved
+for either run. The phase generator's first kit-cell version, with chains of
+25 delay cells, made the trim samples 3.7 times slower in a CI run that was
+stopped after 27 minutes; the pga_sc notes give the cause and the fix.
 
 ## Layout of the repository
 
