@@ -72,11 +72,13 @@ its bench holds a cell that is not laid out.
 In the core's own configuration, signoff counts the DAC step as met on the
 schematic only, because its bench holds the bias generator, which is not
 drawn.
-The noise is an estimate, because ngspice has no periodic noise analysis: the
-.noise of the p2 network plus kT/C of the summing nodes. The largest trim DAC
-step under mismatch exceeds 0.8 mV in every sample (0.809 to 0.981 mV), which
-a stretch row of the project records; the half-LSB search still keeps every
-trimmed offset under 1.0 mV.
+
+The noise is an estimate from the .noise of the p2 network plus kT/C of the
+summing nodes, because ngspice has no periodic noise analysis.
+
+Under mismatch the largest trim DAC step exceeds 0.8 mV in every sample
+(0.809 to 0.981 mV), as a stretch row of the project records. The half-LSB
+search still keeps every trimmed offset under 1.0 mV.
 
 The trim logic was judged in the same run:
 
@@ -129,8 +131,8 @@ rtl/pga_model.sv is a real-number SystemVerilog model of the amplifier for
 your chip simulations. Its ports are those of the amplifier without the trim
 logic: inp, inn, vcm, outp and outn are `real`, and clk, pd, g[1:0],
 code[4:0], search, trim_mode, out_reset and decision are logic. Connect
-rtl/pga_trim.sv between them as the macro does. The model runs in Icarus
-Verilog (`iverilog -g2012`) and in any simulator that accepts real ports.
+rtl/pga_trim.sv between them as the macro does. The model was run in Icarus
+Verilog (`iverilog -g2012`) only.
 
 | parameter | meaning | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
