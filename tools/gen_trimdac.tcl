@@ -103,6 +103,18 @@ proc buffer {first second column in middle out} {
     name_wire [expr {$column + 120}] $logic_node $middle
 }
 
+# Gate column of the left-hand pair, between its upper and lower devices,
+# with the input tapped at the given height
+proc left_gate {column upper lower tap net} {
+    set gate [expr {$column - 60}]
+    wire [expr {$column - 40}] $upper $gate $upper
+    wire $gate $upper $gate $tap
+    wire $gate $tap $gate $lower
+    wire $gate $lower [expr {$column - 40}] $lower
+    wire [expr {$gate - 20}] $tap $gate $tap
+    label [expr {$gate - 20}] $tap $net
+}
+
 # Gate column of the right-hand pair, from the top PMOS to the bottom NMOS
 proc right_gate {right net} {
     global row_top row_bottom
@@ -139,13 +151,7 @@ proc nand {name column a b out} {
     name_wire [expr {$column + 120}] -950 $mid
     wire $column -1100 [expr {$column + 60}] -1100
     label [expr {$column + 60}] -1100 $out 1
-    set gate [expr {$column - 60}]
-    wire [expr {$column - 40}] $row_top $gate $row_top
-    wire $gate $row_top $gate -1060
-    wire $gate -1060 $gate $row_stack
-    wire $gate $row_stack [expr {$column - 40}] $row_stack
-    wire [expr {$gate - 20}] -1060 $gate -1060
-    label [expr {$gate - 20}] -1060 $a
+    left_gate $column $row_top $row_stack -1060 $a
     right_gate $right $b
     body_to_rail $column $row_top $rail_vdd 0
     body_label $column $row_stack vss 0
@@ -177,13 +183,7 @@ proc nor {name column a b out} {
     wire $right [expr {$row_bottom + 30}] $right $rail_mid
     wire $column -1000 [expr {$column + 60}] -1000
     label [expr {$column + 60}] -1000 $out 1
-    set gate [expr {$column - 60}]
-    wire [expr {$column - 40}] $row_series $gate $row_series
-    wire $gate $row_series $gate -1000
-    wire $gate -1000 $gate $row_bottom
-    wire $gate $row_bottom [expr {$column - 40}] $row_bottom
-    wire [expr {$gate - 20}] -1000 $gate -1000
-    label [expr {$gate - 20}] -1000 $a
+    left_gate $column $row_series $row_bottom -1000 $a
     right_gate $right $b
     body_label $column $row_series vdd 0
     body_to_rail $column $row_bottom $rail_mid 0
