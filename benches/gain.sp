@@ -29,7 +29,8 @@ rinn innsrc inn 1k
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 0.5n 3.22u 0 1n
+option klu
+tran 2n 3.22u 0 5n
 echo "gain: transient done"
 
 * Sample at the end of each p2

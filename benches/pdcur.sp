@@ -35,6 +35,7 @@ xpga vdd vss inp inn outp outn vcm clk pd g1 g0
 .control
 set num_threads=1
 save i(vsup) i(vcmsrc) v(code4) v(done)
+option klu
 tran 1n 6u 0 5n
 * Average over the last 3 us, once the reset edge and the switches have settled
 meas tran ipd avg i(vsup) from=3u to=6u

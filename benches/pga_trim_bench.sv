@@ -6,8 +6,8 @@ module pga_trim_bench;
     localparam real PERIOD = 400.0;
 
     // Clocks from the trim edge to done: three to synchronise the request,
-    // then one of output reset and two of integration for each of five bits
-    localparam int SEARCH_CYCLES = 18;
+    // then one of output reset and one of integration for each of five bits
+    localparam int SEARCH_CYCLES = 13;
     localparam int SEARCH_LIMIT  = 40;
     localparam int BENCH_LIMIT   = 20000;
 

@@ -20,7 +20,8 @@ rinn innsrc inn 1k
 .control
 set num_threads=1
 save i(vsup) i(vcmsrc)
-tran 0.5n 4u 0 1n
+option klu
+tran 2n 4u 0 5n
 * Average over the last five periods; the digital inputs draw nothing
 meas tran idd avg i(vsup) from=2u to=4u
 meas tran ivcm avg i(vcmsrc) from=2u to=4u

@@ -15,7 +15,7 @@ module pga_trim (
     output logic       out_reset
 );
 
-    typedef enum logic [1:0] {IDLE, RESET, INTEGRATE, DECIDE} state_t;
+    typedef enum logic [1:0] {IDLE, RESET, DECIDE} state_t;
 
     localparam logic [4:0] MID_SCALE = 5'b10000;
 
@@ -43,17 +43,17 @@ module pga_trim (
         case (state)
             IDLE:      if (trim_start) next_state = RESET;
                        else next_state = IDLE;
-            RESET:     next_state = INTEGRATE;
-            INTEGRATE: next_state = DECIDE;
+            RESET:     next_state = DECIDE;
             DECIDE:    if (bit_index == 3'd0) next_state = IDLE;
                        else next_state = RESET;
             default:   next_state = IDLE;
         endcase
     end
 
-    // Binary search, one clock of output reset and two of integration a bit.
-    // The comparator decides at the falling edge inside the second
-    // integration clock, and its latched decision is read at the next edge.
+    // Binary search, one clock of output reset and one of integration a bit.
+    // The comparator decides at the falling edge inside the integration
+    // clock, 200 ns after the reset ends, and its latched decision is read
+    // at the next edge.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state     <= IDLE;

@@ -136,12 +136,21 @@ proc input_pwl {steps sign} {
 }
 
 # Schedule: wake in periods 0 and 1, untrimmed offset in 2 and 3, trim
-# request at 1.65 us, search done before period 23; then the trimmed
-# offset (23), both swing ends at gain 4 (24, 25), the typical code (27),
-# code 0 (29) and code 31 (31)
+# request at 1.65 us, search done at 6.6 us; then the trimmed offset (17),
+# both swing ends at gain 4 (18, 19), the typical code (21), code 0 (23)
+# and code 31 (25). A loaded code takes effect at the clock edge that opens
+# the p2 before the one read.
+set trimmed 17
+set high_end [expr {$trimmed + 1}]
+set low_end [expr {$trimmed + 2}]
+set typical_period [expr {$trimmed + 4}]
+set zero_period [expr {$trimmed + 6}]
+set full_period [expr {$trimmed + 8}]
 set fs 0.125
+
+# Search alone, stopped once the trimmed period begins
 set search_only [dict create trim {1.65e-6 1 2.2e-6 0} code_load {} code_in {0 0} \
-    inp [input_pwl {} 1] inn [input_pwl {} -1] stop 9.3e-6]
+    inp [input_pwl {} 1] inn [input_pwl {} -1] stop [p2_start $trimmed]]
 
 # Repeat the search at tt with the same mismatch sample, for the code
 # trimmed at typical
@@ -155,26 +164,29 @@ if {$corner ne "tt"} {
     set vdd 1.8
     set raw_tt [run_deck search_tt $header_tt $search_only]
     set vdd $saved_vdd
-    set code_tt [code_at $raw_tt 9.2e-6 1.8]
-    if {[catch {done_time $raw_tt 1.8} done_tt]} {
-        puts stderr "trim: the search at tt never finished"
+    if {[catch {done_time $raw_tt 1.8} done_tt] || $done_tt > [p2_start $trimmed] - 200e-9} {
+        puts stderr "trim: the search at tt did not finish before period $trimmed"
         exit 1
     }
+    set code_tt [code_at $raw_tt [expr {[p2_start $trimmed] - 10e-9}] 1.8]
     puts "trim_code_tt = $code_tt"
+}
+
+# Load a code for the p2 of period k
+proc load_code {k code} {
+    global loads codes
+    lappend loads [expr {[p2_start [expr {$k - 1}]] - 100e-9}] 1 [expr {[p2_start [expr {$k - 1}]] + 100e-9}] 0
+    lappend codes [expr {[p2_start [expr {$k - 1}]] - 150e-9}] $code
 }
 
 set loads {}
 set codes {0 0}
-if {$corner ne "tt"} {
-    lappend loads [expr {[p2_start 26] - 100e-9}] 1 [expr {[p2_start 26] + 100e-9}] 0
-    lappend codes [expr {[p2_start 26] - 150e-9}] $code_tt
-}
-lappend loads [expr {[p2_start 28] - 100e-9}] 1 [expr {[p2_start 28] + 100e-9}] 0
-lappend codes [expr {[p2_start 28] - 150e-9}] 0
-lappend loads [expr {[p2_start 30] - 100e-9}] 1 [expr {[p2_start 30] + 100e-9}] 0
-lappend codes [expr {[p2_start 30] - 150e-9}] 31
+if {$corner ne "tt"} { load_code $typical_period $code_tt }
+load_code $zero_period 0
+load_code $full_period 31
+set steps [list $high_end $fs $low_end -$fs]
 set full [dict create trim {1.65e-6 1 2.2e-6 0} code_load $loads code_in $codes \
-    inp [input_pwl [list 24 $fs 25 -$fs] 1] inn [input_pwl [list 24 $fs 25 -$fs] -1] stop 12.8e-6]
+    inp [input_pwl $steps 1] inn [input_pwl $steps -1] stop [expr {($full_period + 1) * 400e-9}]]
 set raw [run_deck trim $env(SIGNOFF_HEADER) $full]
 
 # Check the search finished before the trimmed offset is read
@@ -182,31 +194,31 @@ if {[catch {done_time $raw $vdd} done]} {
     puts stderr "trim: the search never finished"
     exit 1
 }
-if {$done > [p2_start 23] - 200e-9} {
-    puts stderr "trim: the search finished at $done, too late for period 23"
+if {$done > [p2_start $trimmed] - 200e-9} {
+    puts stderr "trim: the search finished at $done, too late for period $trimmed"
     exit 1
 }
-set code [code_at $raw [p2_start 23] $vdd]
+set code [code_at $raw [p2_start $trimmed] $vdd]
 puts [format "trim: search done at %.2f us, code %d" [expr {$done * 1e6}] $code]
 puts "trim_code = $code"
 
 # Offsets at gain 4, referred to the input
 set untrimmed [measure::offset [list [sample $raw 2] [sample $raw 3]] 4]
-set trimmed [expr {[sample $raw 23] / 4}]
-set typical [expr {[sample $raw 27] / 4}]
+set trimmed_offset [expr {[sample $raw $trimmed] / 4}]
+set typical [expr {[sample $raw $typical_period] / 4}]
 puts [format "untrimmed_mv = %.4f" [expr {abs($untrimmed) * 1e3}]]
-puts [format "offset_mv = %.4f" [expr {abs($trimmed) * 1e3}]]
+puts [format "offset_mv = %.4f" [expr {abs($trimmed_offset) * 1e3}]]
 puts [format "typcode_offset_mv = %.4f" [expr {abs($typical) * 1e3}]]
-puts [format "offset_signed_mv = %.4f" [expr {$trimmed * 1e3}]]
+puts [format "offset_signed_mv = %.4f" [expr {$trimmed_offset * 1e3}]]
 
 # Gain error toward each swing end, about the trimmed offset
-set output_offset [sample $raw 23]
-set high [expr {([sample $raw 24] - $output_offset) / (4 * $fs) - 1}]
-set low [expr {([sample $raw 25] - $output_offset) / (-4 * $fs) - 1}]
+set output_offset [sample $raw $trimmed]
+set high [expr {([sample $raw $high_end] - $output_offset) / (4 * $fs) - 1}]
+set low [expr {([sample $raw $low_end] - $output_offset) / (-4 * $fs) - 1}]
 puts [format "gain_err_high_pct = %.4f" [expr {$high * 100}]]
 puts [format "gain_err_low_pct = %.4f" [expr {$low * 100}]]
 puts [format "gain_err_ends_pct = %.4f" [expr {max(abs($high), abs($low)) * 100}]]
-set cm [measure::worst_magnitude [list [common_mode $raw 24] [common_mode $raw 25]]]
+set cm [measure::worst_magnitude [list [common_mode $raw $high_end] [common_mode $raw $low_end]]]
 puts [format "cm_excursion_mv = %.3f" [expr {abs($cm) * 1e3}]]
 
 # Summing-node difference at the end of the p2 of period k
@@ -220,8 +232,8 @@ proc summing {raw k} {
 # is the output step between codes 0 and 31 over the summing nodes' step,
 # both measured here, so that a DAC of the wrong strength moves the figure.
 if {[catch {
-    measure::trim_reach [dict create output [sample $raw 29] summing [summing $raw 29]] \
-        [dict create output [sample $raw 31] summing [summing $raw 31]]
+    measure::trim_reach [dict create output [sample $raw $zero_period] summing [summing $raw $zero_period]] \
+        [dict create output [sample $raw $full_period] summing [summing $raw $full_period]]
 } reach]} {
     puts stderr "trim: $reach"
     exit 1

@@ -8,13 +8,14 @@ pga_trim (rtl/pga_trim.sv) finds the trim code by a binary search on the
 comparator's decisions and then holds it. A rising edge of trim passes two
 synchronising flip-flops and an edge detector, so the search starts at the
 third rising edge of clk after the request. It first sets the code to
-mid-scale (10000) and then tests each bit from the MSB in three clocks: one
-with out_reset high, which shorts the outputs, and two in which the open-loop
+mid-scale (10000) and then tests each bit from the MSB in two clocks: one
+with out_reset high, which shorts the outputs, and one in which the open-loop
 OTA integrates its offset. The comparator decides at the falling edge inside
-the second integration clock, and the logic reads its latched decision at the
-next rising edge. The trial bit is kept when the decision is 1 (the output
-still sits high), and the next bit is set. done rises at the 18th rising edge
-after the request, 7.2 us at 2.5 MHz, in the same clock in which trim_mode,
+the integration clock, 200 ns after the reset ends, and the logic reads its
+latched decision at the next rising edge. The trial bit is kept when the
+decision is 1 (the output still sits high), and the next bit is set. done
+rises at the 13th rising edge after the request, 5.2 us at 2.5 MHz, in the
+same clock in which trim_mode,
 search and out_reset fall. These three controls come from flip-flops, so that
 no decoding glitch reaches a switch.
 
@@ -42,6 +43,18 @@ clock edge. Because rst_n also clears the trim synchroniser, a trim input that
 is still high when rst_n is released is taken as a new edge, and a search
 starts at the third rising edge after the release. The testbench checks all
 four.
+
+The search took three clocks a bit, two of them integrating, until the
+trim bench's cost had to come down. With one integration clock the output
+has 200 ns to move before the strobe, and one LSB at the OTA input gives
+about 80 mV between the outputs at tt (read from the trim bench's record of
+the nominal sample), so the comparator's worst offset of ten samples, 11 mV,
+stands for about 0.11 mV at the input. The trim bench on the extracted core
+gave the same codes and the same offsets to four digits with either search:
+at tt on the nominal sample, at ss_cold on samples 1 and 2 and at ff_hot on
+samples 1 to 3 (``signoff sim signoff/nookgain.toml trim --corner C
+--samples N``, revisions fd22b45 and its successor with the shorter search,
+the KLU solver and a 5 ns step limit).
 
 Running the benches
 -------------------
@@ -100,7 +113,7 @@ search clock by clock. Every search must:
 * start at the third rising edge with trim_mode and search high, and keep
   them high until done,
 * have exactly five clocks with out_reset high,
-* raise done at exactly the 18th rising edge, with no done before, and never
+* raise done at exactly the 13th rising edge, with no done before, and never
   take more than 40 clocks,
 * drop trim_mode, search and out_reset with done, and hold the code and done
   for the following clocks,

@@ -173,9 +173,9 @@ it at every power-up. Every time below is in periods of clk (400 ns at
    affect the outputs. Keep trim high until done rises, then lower it. Only
    its rising edge starts a search, so a trim that stays high does not
    restart one.
-4. Wait for done. The search takes three clock periods for each of the five
-   bits (one of output reset and two of integration), so done rises at the
-   18th rising edge of clk after trim rises. Wait at least 20 periods before
+4. Wait for done. The search takes two clock periods for each of the five
+   bits (one of output reset and one of integration), so done rises at the
+   13th rising edge of clk after trim rises. Wait at least 15 periods before
    you read a timeout as a failure.
 5. Read code[4:0] while done is high, and store it.
 6. Lower trim. The amplifier amplifies again from the next clock period with
@@ -184,8 +184,8 @@ it at every power-up. Every time below is in periods of clk (400 ns at
 | step | pins | time from the rising edge of trim |
 |---|---|---|
 | start of search | trim_mode high, code 10000, done low | 3rd rising edge of clk |
-| each bit, from bit 4 down | one period of output reset, two of integration, decision at the edge that ends them | 3 periods a bit |
-| end of search | done high, code final, amplify resumes | 18th rising edge of clk |
+| each bit, from bit 4 down | one period of output reset, one of integration, decision at the edge that ends them | 2 periods a bit |
+| end of search | done high, code final, amplify resumes | 13th rising edge of clk |
 
 A rising edge of trim or a code_load during a search is ignored, and a
 search that starts at the same clock edge as a code_load wins. Pulling rst_n
