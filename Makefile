@@ -56,27 +56,46 @@ logic-bench: logic
 flow:
 	$(TCLSH) logic/flow.tcl
 
-# Drawn core: Magic places the kit's devices and writes the GDS
+# Drawn leaves: Magic places the kit's devices and writes the GDS
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGIC_RC)
+DRAWN    := pga_bias pga_comp
+DRAWN_GDS := $(foreach c,$(DRAWN),$(BUILD)/layout/$(c).gds)
+DRAWN_SIM := $(foreach c,$(DRAWN),$(BUILD)/layout/$(c).sim.spice)
 
-layout: $(BUILD)/layout/pga_core.gds $(BUILD)/layout/pga_core.sim.spice
+layout: $(BUILD)/layout/pga_core.gds $(BUILD)/layout/pga_core.sim.spice $(DRAWN_GDS) $(DRAWN_SIM)
 
 # Magic exits with 0 even when its script stops on an error, so the old
 # output is removed first and test -s catches a script that stopped early
 $(BUILD)/layout/pga_core.gds: layout/pga_core.tcl
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/pga_core.tcl < /dev/null
+	$(MAGIC) layout/pga_core.tcl < /dev/null
 	test -s $@
 
 # Extraction for simulation, parallel fingers merged
 $(BUILD)/layout/pga_core.sim.spice: $(BUILD)/layout/pga_core.gds layout/extract.tcl
 	rm -f $@ $(BUILD)/layout/pga_core.flat.spice
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl < /dev/null
+	$(MAGIC) layout/extract.tcl < /dev/null
 	test -s $@
 
-# Picture of the drawn core for the notes
-layout-png: $(BUILD)/layout/pga_core.gds
-	QT_QPA_PLATFORM=offscreen $(PYTHON_EXE) layout/render.py $< doc/pga_core_layout.png
+# The other leaves work in folders of their own under build/layout, which
+# the core's script empties, so they are drawn again after the core
+$(DRAWN_GDS): $(BUILD)/layout/%.gds: layout/%.tcl $(BUILD)/layout/pga_core.gds
+	rm -f $@
+	$(MAGIC) layout/$*.tcl < /dev/null
+	test -s $@
+
+$(DRAWN_SIM): $(BUILD)/layout/%.sim.spice: $(BUILD)/layout/%.gds layout/extract.tcl
+	rm -f $@ $(BUILD)/layout/$*/$*.flat.spice
+	LAYOUT_CELL=$* $(MAGIC) layout/extract.tcl < /dev/null
+	test -s $@
+
+# Pictures of the drawn leaves for the notes
+LAYOUT_PNGS := pga_core $(DRAWN)
+layout-png: $(BUILD)/layout/pga_core.gds $(DRAWN_GDS)
+	for c in $(LAYOUT_PNGS); do \
+		QT_QPA_PLATFORM=offscreen $(PYTHON_EXE) layout/render.py $(BUILD)/layout/$$c.gds doc/$${c}_layout.png || exit 1; \
+	done
 
 # Pictures of the core and its analog sub-schematics for the notes
 SCHEMATIC_PNGS := pga_core pga_ota pga_cmfb pga_sc

@@ -14,17 +14,23 @@ rpd pd vss 1k
 
 xbias vdd vss pd vbn vbnc vbp vbpc pga_bias
 
-* Next-stage loads, biased from their own rail that ramps with vdd
+* Next-stage loads: the drawn core's devices on each line, biased from
+* their own rails that ramp with vdd, and the core's wiring on each line
+* (its extracted capacitance to every other net, taken to vss)
 vdn dn_load 0 PWL(0 {0.3*(1-ramp)} 20u 0.3)
-xload_n dn_load vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=182 m=182
+xload_n dn_load vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=178 m=178
 vsnc snc_load 0 PWL(0 {0.2*(1-ramp)} 20u 0.2)
 vdnc dnc_load 0 PWL(0 {0.8*(1-ramp)} 20u 0.8)
 xload_nc dnc_load vbnc snc_load vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=84 m=84
 vdp vdd_core dp_load 0.35
-xload_p dp_load vbp vdd_core vdd_core sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=106 m=106
+xload_p dp_load vbp vdd_core vdd_core sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=48 m=48
 vspc vdd_core spc_load 0.3
 vdpc dpc_load 0 PWL(0 {0.8*(1-ramp)} 20u 0.8)
-xload_pc dpc_load vbpc spc_load vdd_core sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=84 m=84
+xload_pc dpc_load vbpc spc_load vdd_core sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=94 m=94
+cwire_n vbn vss 294f
+cwire_nc vbnc vss 45f
+cwire_p vbp vss 39f
+cwire_pc vbpc vss 109f
 
 * Reference current, one PMOS unit copy of vbp into 0.6 V
 vprobe probe 0 PWL(0 {0.6*(1-ramp)} 20u 0.6)

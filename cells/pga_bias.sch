@@ -60,14 +60,6 @@ T {vbpc to vdd} 1960 -590 0 0 0.2 0.2 {}
 T {vbn to vss
 in 20 ns} 1760 200 0 0 0.2 0.2 {}
 T {vbnc to vss} 1960 200 0 0 0.2 0.2 {}
-T {estimated wire load} 1640 200 0 1 0.2 0.2 {}
-T {estimated wire load} 715 -355 0 0 0.2 0.2 {}
-T {estimated wire load} 2065 75 0 0 0.2 0.2 {}
-T {estimated wire load} 2065 -295 0 0 0.2 0.2 {}
-T {estimated wire load} 125 275 0 1 0.2 0.2 {}
-T {estimated wire load} -365 55 0 0 0.2 0.2 {}
-T {estimated wire load} -1185 -95 0 0 0.2 0.2 {}
-T {estimated wire load} -1245 60 0 0 0.2 0.2 {}
 N -1480 -600 2100 -600 {}
 N -1480 300 2100 300 {}
 N -1300 -600 -1300 -150 {}
@@ -85,7 +77,6 @@ N -1300 120 -1200 120 {}
 N -1200 120 -1200 300 {}
 N -1300 -40 -1260 -40 {}
 N -1260 -40 -1240 -40 {}
-N -1260 -40 -1260 -10 {}
 N -1000 -600 -1000 -550 {}
 N -1000 -490 -1000 -450 {}
 N -1000 -390 -1000 -350 {}
@@ -115,7 +106,6 @@ N -1060 -520 -1060 -420 {}
 N -1060 -420 -1060 -320 {}
 N -1060 -320 -1060 -220 {}
 N -1060 -220 -1060 -200 {}
-N -1000 -170 -1120 -170 {}
 N -1000 -40 -820 -40 {}
 N -820 -420 -820 -40 {}
 N -820 -40 -820 120 {}
@@ -130,8 +120,6 @@ N -580 -40 -380 -40 {}
 N -380 -40 -280 -40 {}
 N -280 -40 -280 90 {}
 N -280 150 -280 300 {}
-N -380 -40 -380 -10 {}
-N -380 50 -380 300 {}
 N -760 -450 -760 -600 {}
 N -760 -390 -760 -350 {}
 N -760 90 -760 50 {}
@@ -172,15 +160,12 @@ N 300 -520 300 -600 {}
 N 0 -360 -100 -360 {}
 N -100 -360 -100 300 {}
 N 200 -360 300 -360 {}
-N 140 180 200 180 {}
 N 200 180 340 180 {}
 N 340 180 480 180 {}
 N 480 180 620 180 {}
 N 620 180 760 180 {}
 N 760 180 900 180 {}
 N 900 180 1040 180 {}
-N 140 180 140 210 {}
-N 140 270 140 300 {}
 N 200 180 200 210 {}
 N 340 180 340 210 {}
 N 480 180 480 210 {}
@@ -204,7 +189,6 @@ N 880 240 880 300 {}
 N 1020 240 1020 300 {}
 N 200 -460 700 -460 {}
 N 700 -460 1120 -460 {}
-N 700 -460 700 -430 {}
 N 1120 -460 1120 -520 {}
 N 1120 -520 1160 -520 {}
 N 1120 -460 1750 -460 {}
@@ -215,8 +199,6 @@ N 1370 -40 1410 -40 {}
 N 1370 100 1650 100 {}
 N 1650 100 1750 100 {}
 N 1750 100 1800 100 {}
-N 1650 100 1650 130 {}
-N 1650 190 1650 300 {}
 N 1200 -600 1200 -550 {}
 N 1200 -490 1200 -400 {}
 N 1200 -400 1200 -370 {}
@@ -241,8 +223,6 @@ N 1600 -370 1600 -20 {}
 N 1600 -20 1950 -20 {}
 N 1950 -20 2050 -20 {}
 N 2050 -20 2100 -20 {}
-N 2050 -20 2050 10 {}
-N 2050 70 2050 160 {}
 N 1450 -600 1450 -550 {}
 N 1450 -490 1450 -450 {}
 N 1450 -390 1450 -350 {}
@@ -260,7 +240,6 @@ N 1640 -140 1640 -400 {}
 N 1640 -400 1950 -400 {}
 N 1950 -400 2050 -400 {}
 N 2050 -400 2100 -400 {}
-N 2050 -400 2050 -370 {}
 N 1750 -600 1750 -550 {}
 N 1750 -490 1750 -460 {}
 N 1750 -520 1850 -520 {}
@@ -321,18 +300,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 1730 160 0 0 {name=M22 L=0.5 W=2 nf=1 mult=1 mode
 C {sky130_fd_pr/nfet_01v8.sym} 1930 160 0 0 {name=M23 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1730 -520 0 0 {name=M24 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1930 -520 0 0 {name=M25 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/capa.sym} 1650 160 0 1 {name=Cwire1 m=1 value=10f lvs_ignore=open}
-C {devices/capa.sym} 700 -400 0 0 {name=Cwire2 m=1 value=10f lvs_ignore=open}
-C {devices/capa.sym} 2050 40 0 0 {name=Cwire3 m=1 value=5f lvs_ignore=open}
-C {devices/capa.sym} 2050 -340 0 0 {name=Cwire4 m=1 value=5f lvs_ignore=open}
-C {devices/capa.sym} 140 240 0 1 {name=Cwire5 m=1 value=3f lvs_ignore=open}
-C {devices/capa.sym} -380 20 0 0 {name=Cwire6 m=1 value=2f lvs_ignore=open}
-C {devices/capa.sym} -1120 -140 0 1 {name=Cwire7 m=1 value=2f lvs_ignore=open}
-C {devices/capa.sym} -1260 20 0 0 {name=Cwire8 m=1 value=3f lvs_ignore=open}
 C {lab_pin.sym} -1240 -40 0 1 {name=l1 sig_type=std_logic lab=pd_b}
-C {lab_pin.sym} -1260 50 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1060 -200 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1120 -110 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1040 -120 0 0 {name=l5 sig_type=std_logic lab=pd}
 C {lab_pin.sym} -1040 40 0 0 {name=l6 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -760 -350 0 1 {name=l7 sig_type=std_logic lab=vbn}
@@ -343,7 +312,6 @@ C {lab_pin.sym} -660 -420 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -420 -420 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -320 120 0 0 {name=l13 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 300 -360 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 -370 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 -300 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1430 -520 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1430 -420 0 0 {name=l18 sig_type=std_logic lab=vss}
@@ -354,7 +322,6 @@ C {lab_pin.sym} 1710 -520 0 0 {name=l22 sig_type=std_logic lab=pd_b}
 C {lab_pin.sym} 1910 -520 0 0 {name=l23 sig_type=std_logic lab=pd_b}
 C {lab_pin.sym} 1710 160 0 0 {name=l24 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1910 160 0 0 {name=l25 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 2050 -310 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_wire.sym} -1000 -470 0 1 {name=l27 sig_type=std_logic lab=start_pull3}
 C {lab_wire.sym} -1000 -370 0 1 {name=l28 sig_type=std_logic lab=start_pull2}
 C {lab_wire.sym} -1000 -270 0 1 {name=l29 sig_type=std_logic lab=start_pull1}

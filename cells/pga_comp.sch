@@ -76,17 +76,6 @@ T {5 fF logic
 load} 2910 -395 0 0 0.2 0.2 {}
 T {5 fF logic
 load} 2910 -55 0 0 0.2 0.2 {}
-T {estimated wire load} -195 -75 0 1 0.2 0.2 {}
-T {estimated wire load} 195 -75 0 0 0.2 0.2 {}
-T {estimated wire load} -885 -115 0 0 0.2 0.2 {}
-T {estimated wire load} -75 12 0 1 0.2 0.2 {}
-T {estimated wire load} -465 -135 0 0 0.2 0.2 {}
-T {estimated wire load} 465 -135 0 1 0.2 0.2 {}
-T {estimated wire load} -315 -290 0 1 0.2 0.2 {}
-T {estimated wire load} 315 -290 0 0 0.2 0.2 {}
-T {estimated wire load} 1505 -252 0 0 0.2 0.2 {}
-T {estimated wire load} 1975 -252 0 1 0.2 0.2 {}
-T {estimated wire load} 3075 -105 0 0 0.2 0.2 {}
 N -1820 -520 3140 -520 {}
 N -1820 100 3140 100 {}
 N -1740 -440 -1760 -440 {}
@@ -145,7 +134,6 @@ N -980 20 -880 20 {}
 N -880 20 -880 100 {}
 N -980 -200 -900 -200 {}
 N -900 -200 -820 -200 {}
-N -900 -200 -900 -170 {}
 N -600 -520 -600 -470 {}
 N -360 -520 -360 -470 {}
 N -120 -520 -120 -470 {}
@@ -154,14 +142,11 @@ N -360 -370 -300 -370 {}
 N -300 -370 -120 -370 {}
 N -120 -410 -120 -370 {}
 N -120 -370 -120 -330 {}
-N -300 -370 -300 -340 {}
 N -600 -410 -600 -230 {}
 N -600 -230 -480 -230 {}
 N -480 -230 -120 -230 {}
 N -120 -270 -120 -230 {}
 N -120 -230 -120 -190 {}
-N -480 -230 -480 -200 {}
-N -480 -140 -480 100 {}
 N -120 -130 -120 -90 {}
 N -120 -90 -60 -90 {}
 N -60 -90 0 -90 {}
@@ -169,11 +154,8 @@ N 0 -90 120 -90 {}
 N 120 -90 120 -130 {}
 N 0 -90 0 10 {}
 N 0 70 0 100 {}
-N -60 -90 -60 -60 {}
 N -200 -160 -180 -160 {}
 N -180 -160 -160 -160 {}
-N -180 -160 -180 -130 {}
-N -180 -70 -180 100 {}
 N -80 -440 -60 -440 {}
 N -60 -440 -60 -390 {}
 N -60 -390 -60 -300 {}
@@ -192,18 +174,13 @@ N 360 -370 300 -370 {}
 N 300 -370 120 -370 {}
 N 120 -410 120 -370 {}
 N 120 -370 120 -330 {}
-N 300 -370 300 -340 {}
 N 600 -410 600 -230 {}
 N 600 -230 480 -230 {}
 N 480 -230 120 -230 {}
 N 120 -270 120 -230 {}
 N 120 -230 120 -190 {}
-N 480 -230 480 -200 {}
-N 480 -140 480 100 {}
 N 200 -160 180 -160 {}
 N 180 -160 160 -160 {}
-N 180 -160 180 -130 {}
-N 180 -70 180 100 {}
 N -600 -440 -500 -440 {}
 N -500 -440 -500 -520 {}
 N -360 -440 -260 -440 {}
@@ -259,7 +236,6 @@ N 1380 -360 1380 -150 {}
 N 1380 -90 1380 -60 {}
 N 1380 -360 1500 -360 {}
 N 1500 -360 1620 -360 {}
-N 1500 -360 1500 -330 {}
 N 1380 -60 1620 -60 {}
 N 1620 -60 1620 -10 {}
 N 1380 -440 1480 -440 {}
@@ -289,7 +265,6 @@ N 1860 -60 1860 -10 {}
 N 1860 -60 2100 -60 {}
 N 1860 -360 1980 -360 {}
 N 1980 -360 2100 -360 {}
-N 1980 -360 1980 -330 {}
 N 1860 -440 1960 -440 {}
 N 1960 -440 1960 -520 {}
 N 1860 20 1960 20 {}
@@ -347,8 +322,6 @@ N 2900 20 3000 20 {}
 N 3000 20 3000 100 {}
 N 2900 -200 3060 -200 {}
 N 3060 -200 3140 -200 {}
-N 3060 -200 3060 -170 {}
-N 3060 -110 3060 100 {}
 C {iopin.sym} -1820 -520 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -1820 100 0 1 {name=p2 lab=vss}
 C {ipin.sym} -200 -160 0 0 {name=p3 lab=inp}
@@ -393,19 +366,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2120 -440 0 1 {name=Mqb3 L=0.25 W=0.84 nf=1 mult=
 C {sky130_fd_pr/pfet_01v8.sym} 1840 -440 0 0 {name=Mqb4 L=0.25 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2880 20 0 0 {name=Moutn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2880 -440 0 0 {name=Moutp L=0.25 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/capa.sym} -180 -100 0 1 {name=Cwire1 m=1 value=1f lvs_ignore=open}
-C {devices/capa.sym} 180 -100 0 0 {name=Cwire2 m=1 value=1f lvs_ignore=open}
-C {devices/capa.sym} -900 -140 0 0 {name=Cwire3 m=1 value=2f lvs_ignore=open}
-C {devices/capa.sym} -60 -30 0 1 {name=Cwire4 m=1 value=0.5f lvs_ignore=open}
-C {devices/capa.sym} -480 -170 0 0 {name=Cwire5 m=1 value=0.5f lvs_ignore=open}
-C {devices/capa.sym} 480 -170 0 1 {name=Cwire6 m=1 value=0.5f lvs_ignore=open}
-C {devices/capa.sym} -300 -310 0 1 {name=Cwire7 m=1 value=1f lvs_ignore=open}
-C {devices/capa.sym} 300 -310 0 0 {name=Cwire8 m=1 value=1f lvs_ignore=open}
-C {devices/capa.sym} 1500 -300 0 0 {name=Cwire9 m=1 value=0.5f lvs_ignore=open}
-C {devices/capa.sym} 1980 -300 0 1 {name=Cwire10 m=1 value=0.5f lvs_ignore=open}
-C {devices/capa.sym} 3060 -140 0 0 {name=Cwire11 m=1 value=1f lvs_ignore=open}
 C {lab_pin.sym} -820 -200 0 1 {name=l1 sig_type=std_logic lab=strobe}
-C {lab_pin.sym} -900 -110 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -640 -440 0 0 {name=l3 sig_type=std_logic lab=strobe}
 C {lab_pin.sym} -400 -440 0 0 {name=l4 sig_type=std_logic lab=strobe}
 C {lab_pin.sym} 640 -440 0 1 {name=l5 sig_type=std_logic lab=strobe}
@@ -414,13 +375,8 @@ C {lab_pin.sym} -40 40 0 0 {name=l7 sig_type=std_logic lab=strobe}
 C {lab_pin.sym} -220 -300 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 -300 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 -160 3 0 {name=l10 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -60 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -300 -280 0 1 {name=l13 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 300 -280 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 -200 0 0 {name=l15 sig_type=std_logic lab=sense_p}
 C {lab_pin.sym} 1480 -120 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1500 -270 0 1 {name=l17 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1980 -270 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2000 -120 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2660 -200 0 1 {name=l20 sig_type=std_logic lab=sense_n}
 C {lab_pin.sym} 2820 -200 0 0 {name=l21 sig_type=std_logic lab=qb}

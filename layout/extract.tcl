@@ -1,12 +1,22 @@
-# pga_core extraction for simulation
+# Leaf extraction for simulation
 
 # Parallel fingers are merged here into one instance each, because ngspice's
 # time grows with every kit device it evaluates. Magic gives a node's whole
 # junction area to one of its devices, so the fingers' areas are summed and
 # spread evenly over the merged instance. The finger count goes in as mult as
 # well as m, because the kit's mismatch terms scale with sqrt(l w mult).
-cd build/layout
-load pga_core
+# The cell comes from LAYOUT_CELL (pga_core by default); the core works in
+# build/layout itself, every other leaf in a folder of its own
+set cell pga_core
+if {[info exists env(LAYOUT_CELL)]} { set cell $env(LAYOUT_CELL) }
+if {$cell eq "pga_core"} {
+    cd build/layout
+    set out pga_core.sim.spice
+} else {
+    cd build/layout/$cell
+    set out ../$cell.sim.spice
+}
+load $cell
 select top cell
 extract path .
 extract all
@@ -17,7 +27,7 @@ ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice format ngspice
-ext2spice -o pga_core.flat.spice
+ext2spice -o $cell.flat.spice
 
 # Value of a number with Magic's scale suffix
 proc value {text} {
@@ -26,7 +36,7 @@ proc value {text} {
 }
 
 # Read the instances, joining continuation lines
-set fh [open pga_core.flat.spice]
+set fh [open $cell.flat.spice]
 set text [string map {"\n+" " "} [read $fh]]
 close $fh
 
@@ -71,7 +81,7 @@ foreach line [split $text \n] {
 # Write one instance a group, before the closing line
 set ends [lsearch -exact $others ".ends"]
 if {$ends < 0} {
-    puts stderr "extract: pga_core.flat.spice has no .ends line"
+    puts stderr "extract: $cell.flat.spice has no .ends line"
     quit -noprompt
 }
 set devices {}
@@ -83,8 +93,8 @@ foreach key $order {
     append line " mult=$n m=$n"
     lappend devices $line
 }
-set fh [open pga_core.sim.spice w]
+set fh [open $out w]
 puts $fh [join [concat [lrange $others 0 [expr {$ends - 1}]] $devices [lrange $others $ends end]] \n]
 close $fh
-puts "wrote build/layout/pga_core.sim.spice: [llength $order] transistor groups"
+puts "wrote build/layout/[file tail $out]: [llength $order] transistor groups"
 quit -noprompt

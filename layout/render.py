@@ -1,4 +1,4 @@
-# Renders the drawn core's GDS to a PNG
+# Renders a drawn leaf's GDS to a PNG
 import sys
 import klayout.lay as lay
 
