@@ -5,7 +5,7 @@ Design
 ------
 
 pga_bias is a beta multiplier whose two diodes are the bias lines themselves.
-M5 is 12 of the core's NMOS units (W = 2 um, L = 1 um) and sets vbn, and M4 is
+M5 is 12 of the core's NMOS units (W = 4 um, L = 2 um) and sets vbn, and M4 is
 12 of its PMOS units (W = 1 um, L = 1 um) and sets vbp, each at the unit current
 Iu. M6 is 48 of the same NMOS units (K = 4) over 2.63 kOhm of res_high_po, so the
 gm of a unit follows 1/R over the corners and the reference takes about 45 uA at
@@ -92,6 +92,21 @@ PMOS cascode keeps 22 mV of saturation with its drain at 1.05 V. If you change
 R10 to R12, check both of these first, because a longer resistor helps the one
 and hurts the other. No mismatch run was made.
 
+Layout
+------
+
+The cell is drawn by ``layout/pga_bias.tcl`` and simulated from its
+extraction in every bench. The Layout notes, section pga_bias, give its
+floorplan, the interdigitation of the reference and mirror units, the
+resistor array, its checks and its extracted figures. Its own row,
+bias_startup_alone in signoff/pga_bias.toml, runs the start-up bench on the
+extracted cell alone, and on 239b3d3 it reads 0 us at all three corners
+(at most 1.5 us). With the loads of the drawn core on its lines, the
+running current of a PMOS unit is 1.7468 uA at tt, 1.2489 uA at ss_cold and
+2.3596 uA at ff_hot, and the cell draws 52.5, 37.3 and 71.0 uA, on the
+extraction and on the schematic alike. The estimated wire loads are gone
+from the schematic.
+
 Design failures
 ---------------
 
@@ -137,3 +152,23 @@ and the PMOS cascode at the top of the swing keeps 30 mV or more (scratch
 runs of a shortened pga bench, schematic). The reference itself is unchanged, because a
 lower current lost the settling margin at ss_cold.
 
+The first layout slowed the wake-up. With the extracted cell in the wake
+bench at tt, the release of pd 45 ns before a p2 needed 0.643 us instead of
+0.243 us, and the row's worst case rose from 0.593 to 0.643 us (still under
+its 1.5 us limit). The trunk of pd ran beside that of the start node, and
+the gate tracks of pd and start lay side by side in the NMOS switch row,
+which coupled 7.7 fF from pd into the start node, 2.5 fF into vbnc and 3.4
+fF into vbnc_foot. pd_b coupled 3.0 fF into vbp and 2.8 fF into vbpc. The
+falling pd thus pulled the start node down as the start-up began, which is
+the failure of the gated pull-up chain again (see above). Scratch runs of
+the wake bench at that release alone, with the extraction cut down, showed
+the cause: the cell without its capacitors,
+or with only those that touch no start-up or pd net, woke as the schematic
+did, and with only those that touch them it did not. Shortening every track
+to its own terminals, which took vbp from 147 to 127 fF and vbpc from 68 to
+44 fF, did not help. The pd and pd_b trunks now run outermost, each behind
+a trunk of its own supply, a vss track separates the pd and start gate
+tracks, and the PMOS switch row keeps pd_b's track away from vbp and vbpc.
+pd now couples 0.43 fF into the start node and pd_b 1.26 fF into vbpc, and
+the wake bench gives 0.593 us at its worst and 0.243 us at that release, as
+the schematic does.

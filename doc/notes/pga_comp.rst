@@ -92,6 +92,25 @@ mode. The differential part appears only after the latch has decided and always
 pushes the inputs further the same way, so it cannot reverse a decision. Through
 100 kOhm it decays with a 30 ns time constant, well before the next edge.
 
+Layout
+------
+
+The cell is drawn by ``layout/pga_comp.tcl`` and simulated from its
+extraction in every bench. The Layout notes, section pga_comp, give its
+floorplan, the common-centroid pairs and the mirrored routing, its checks
+and its extracted figures. The input pair is drawn as four fingers of W =
+1.5 um a side in place of the schematic's three of 2 um, so that each side
+splits evenly over two rows of a common-centroid array. The gate area is
+the same. Its own row, comp_offset_sigma in signoff/pga_comp.toml, is the
+offset sigma of the extracted cell alone over 30 fixed-seed samples at tt
+(``benches/comp_offset.sp``, a binary search of ten single decisions to
+0.125 mV). On 239b3d3 it reads 4.85 mV against a limit of 10 mV, and 4.54
+mV on the schematic. The nominal sample's offset is +0.19 mV extracted and
+-0.06 mV on the schematic. The estimated wire loads are gone from the
+schematic. The extraction puts 35.5 fF on each sense node and 28.8 fF on
+each drain node, where the schematic estimated 1 fF and 0.5 fF, so decisions
+are slower than in the Figures above, which no bench has measured again.
+
 Design failures
 ---------------
 
@@ -120,3 +139,24 @@ decisions and delays (within 0.01 ns) as the 20 ps run in a thirtieth of its
 time. On an earlier sizing, trtol=1 alone and the 20 ps step also gave the same
 trip point for seed 1. Any bench that simulates pga_comp must tighten its
 tolerances in the same way, or its decisions cannot be trusted.
+
+The first layout had a systematic offset of 7.56 mV at tt (nominal sample,
+extracted), against -0.06 mV on the schematic. Its rows ordered their tracks
+by the first device that used them, so the two sides met different
+neighbours. sense_p carried 44.5 fF and sense_n 40.1 fF, and strobeb coupled
+3.28 fF into sense_p but 0.16 fF into sense_n. The latch pairs now stand in
+two rows each, the second of which swaps every track of the first with its
+partner, and the reset switches and sense buffers in rows drawn as their
+own mirror images with each side's tracks over its own half. The offset
+fell to 0.69 mV. The trunk of a side net then still ended at its own
+lowest track, so that sense_p's trunk was 0.9 um longer than sense_n's and
+drain_p's 0.5 um longer than drain_n's. Each trunk of a pair now spans both
+partners' tracks, and the offset is 0.19 mV, with 35.51 and 35.38 fF on the
+sense nodes and 28.78 and 28.81 fF on the drain nodes.
+
+Merged fingers that shared their diffusion gave the two drains unequal
+junctions in the extraction. In a two-finger segment the middle strip is
+shared, and Magic counted its area a second time for the devices of that
+side (drain_n 2.32 um2 of LVT junction against 1.89 um2 on drain_p), although
+the layout is symmetric. Every finger of a matched pair is now a device of
+its own, and the two sides extract equal junctions.
