@@ -112,9 +112,12 @@ mismatch: all
 # trimdac: the core's trim DAC, the shortest bench with core rows
 # startup: pga_bias alone
 # trim: pga_comp, the only bench that strobes it
+# Then the phase check of pga_sc alone at the CI corners and every crossing,
+# at most two runs at once
 CROSSINGS        := benches/crossings.toml
 CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSSINGS) | paste -sd, -)
 CROSSING_BENCHES := pga trimdac startup trim
+PHASE_JOBS       := $(if $(filter 1,$(JOBS)),1,2)
 crossings: SHELL := /bin/bash
 crossings: all
 	rm -rf $(BUILD)/crossings
@@ -124,7 +127,9 @@ crossings: all
 	status=$${PIPESTATUS[0]}; \
 	echo "Rows at the crossings:"; \
 	grep -E '^row ' $(BUILD)/crossings/crossings.log; \
-	exit $$status
+	$(TCLSH) tools/phases.tcl -jobs $(PHASE_JOBS) -out $(BUILD)/crossings/phases 2>&1 | tee $(BUILD)/crossings/phases.log; \
+	phases=$${PIPESTATUS[0]}; \
+	test $$status -eq 0 -a $$phases -eq 0
 
 # Datasheet plots: settling, gain error, DAC transfer at typical, and the
 # offsets of the mismatch run that make mismatch left

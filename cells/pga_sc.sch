@@ -417,8 +417,8 @@ N 2640 -860 5180 -860 {lab=clk_gated_b}
 C {lab_wire.sym} 2720 -860 0 0 {name=l105 lab=clk_gated_b}
 
 T {non-overlapping phases: p1e falls at the clk rise, p1 follows after the p1e delay, p2 rises after the p1 delay;
-p1e rises again after the p2 delay. Each delay is one clkdlybuf4s50_1 loaded by a MIM capacitor: dlygate4sd2_1 and
-dlygate4sd3_1 have a W 0.42 L 0.5 hvt PMOS that fails the model check at ss, and chains of cells slow ngspice 3.4 times.} 2640 -1560 0 0 0.2 0.2 {}
+p1e rises again after the p2 delay. Each delay is an inv_1 driving a poly resistor into a MIM capacitor, read by an inv_1:
+the RC spreads 1.7 times over the corners against 3 times for a loaded delay cell, and the ramp is timed on its rising edge.} 2640 -1560 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 2700 -1380 0 0 {name=xearly VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 N 2600 -1360 2640 -1360 {lab=p2_late}
 C {lab_pin.sym} 2600 -1360 0 0 {name=l106 lab=p2_late}
@@ -429,12 +429,19 @@ N 2800 -1240 2840 -1240 {lab=p1e_x}
 N 2800 -1240 2800 -1100 {lab=p1e_x}
 N 2800 -1100 3540 -1100 {lab=p1e_x}
 C {lab_wire.sym} 3000 -1100 0 0 {name=l107 lab=p1e_x}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 2880 -1240 0 0 {name=xdearly VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-T {p1e to p1: one delay cell loaded by a 10 x 10 um MIM, about 220 fF; a chain of cells as long cost four times the simulation time} 2860 -1300 0 0 0.15 0.15 {}
-N 2920 -1240 3480 -1240 {lab=p1e_late}
-N 3160 -1240 3160 -1210 {lab=p1e_late}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3160 -1180 0 0 {name=Cdearly model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_stdcells/inv_1.sym} 2880 -1240 0 0 {name=xdearly VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {p1e lead: 47 kOhm into 88 fF, 4.1 ns at tt; sized for 2.3 ns at ff, 1.98 V, -40 C, res and cap low} 2860 -1300 0 0 0.15 0.15 {}
+N 2920 -1240 2960 -1240 {lab=dearly_drive}
+C {lab_wire.sym} 2940 -1240 0 0 {name=l_dearly_drive lab=dearly_drive}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2990 -1240 1 0 {name=Rdearly W=0.35 L=46 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2990 -1260 1 0 {name=l_rdearly lab=vss}
+N 3020 -1240 3200 -1240 {lab=dearly_ramp}
+C {lab_wire.sym} 3090 -1240 0 0 {name=l_dearly_ramp lab=dearly_ramp}
+N 3160 -1240 3160 -1210 {lab=dearly_ramp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3160 -1180 0 0 {name=Cdearly model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3160 -1150 0 0 {name=l_cdearly lab=vss}
+C {sky130_stdcells/inv_1.sym} 3240 -1240 0 0 {name=xdearly_sense VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+N 3280 -1240 3480 -1240 {lab=p1e_late}
 N 3480 -1240 3480 -1140 {lab=p1e_late}
 N 3480 -1140 3540 -1140 {lab=p1e_late}
 C {lab_wire.sym} 3440 -1240 0 0 {name=l108 lab=p1e_late}
@@ -448,12 +455,19 @@ N 3840 -1120 3840 -1180 {lab=p1_x}
 C {lab_pin.sym} 3840 -1180 1 0 {name=l109 lab=p1_x}
 N 3840 -1120 3840 -1000 {lab=p1_x}
 N 3840 -1000 3880 -1000 {lab=p1_x}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 3920 -1000 0 0 {name=xdp1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-T {non-overlap, p1 fall to p2 rise: one delay cell loaded by a 15 x 15 um MIM, about 470 fF} 3900 -1050 0 0 0.15 0.15 {}
-N 3960 -1000 5120 -1000 {lab=p1_late}
-N 4440 -1000 4440 -990 {lab=p1_late}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4440 -960 0 0 {name=Cdp1 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_stdcells/inv_1.sym} 3920 -1000 0 0 {name=xdp1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {non-overlap, p1 fall to p2 rise: 53 kOhm into 88 fF, 4.6 ns at tt; sized for 2.3 ns at ff, 1.98 V, -40 C, res and cap low} 3900 -1050 0 0 0.15 0.15 {}
+N 3960 -1000 4070 -1000 {lab=dp1_drive}
+C {lab_wire.sym} 4000 -1000 0 0 {name=l_dp1_drive lab=dp1_drive}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4100 -1000 1 0 {name=Rdp1 W=0.35 L=52 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 4100 -1020 1 0 {name=l_rdp1 lab=vss}
+N 4130 -1000 4520 -1000 {lab=dp1_ramp}
+C {lab_wire.sym} 4260 -1000 0 0 {name=l_dp1_ramp lab=dp1_ramp}
+N 4440 -1000 4440 -990 {lab=dp1_ramp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4440 -960 0 0 {name=Cdp1 model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4440 -930 0 0 {name=l_cdp1 lab=vss}
+C {sky130_stdcells/inv_1.sym} 4560 -1000 0 0 {name=xdp1_sense VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+N 4600 -1000 5120 -1000 {lab=p1_late}
 N 5120 -1000 5120 -900 {lab=p1_late}
 N 5120 -900 5180 -900 {lab=p1_late}
 C {lab_wire.sym} 5080 -1000 0 0 {name=l110 lab=p1_late}
@@ -463,12 +477,19 @@ N 5340 -880 5400 -880 {lab=p2_x}
 N 5340 -880 5340 -760 {lab=p2_x}
 C {lab_wire.sym} 5340 -820 0 0 {name=l157 lab=p2_x}
 N 5340 -760 5300 -760 {lab=p2_x}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 5260 -760 0 1 {name=xdp2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-T {non-overlap, p2 fall to p1e rise: the same, 15 x 15 um} 4760 -700 0 0 0.15 0.15 {}
-N 5220 -760 4100 -760 {lab=p2_late}
-N 4700 -760 4700 -750 {lab=p2_late}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4700 -720 0 0 {name=Cdp2 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_stdcells/inv_1.sym} 5260 -760 0 1 {name=xdp2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {non-overlap, p2 fall to p1e rise: the same, 53 kOhm into 88 fF} 4760 -700 0 0 0.15 0.15 {}
+N 5220 -760 5180 -760 {lab=dp2_drive}
+C {lab_wire.sym} 5200 -760 0 0 {name=l_dp2_drive lab=dp2_drive}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5150 -760 1 0 {name=Rdp2 W=0.35 L=52 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 5150 -780 1 0 {name=l_rdp2 lab=vss}
+N 5120 -760 4640 -760 {lab=dp2_ramp}
+C {lab_wire.sym} 4900 -760 0 0 {name=l_dp2_ramp lab=dp2_ramp}
+N 4700 -760 4700 -750 {lab=dp2_ramp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4700 -720 0 0 {name=Cdp2 model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4700 -690 0 0 {name=l_cdp2 lab=vss}
+C {sky130_stdcells/inv_1.sym} 4600 -760 0 1 {name=xdp2_sense VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+N 4560 -760 4100 -760 {lab=p2_late}
 C {lab_pin.sym} 4100 -760 0 0 {name=l111 lab=p2_late}
 
 T {drivers: inv_1 stages, S1 dummies one stage after S1} 2860 -1480 0 0 0.2 0.2 {}
