@@ -144,38 +144,47 @@ foreach corner $corners {
     spit [file join $dir phases.sp] "[header $corner].include $netlist\n.include $cells\n$body"
 }
 
+# Stop the other runs and leave with an error
+proc stop {message} {
+    global pipes
+    puts stderr $message
+    dict for {corner pipe} $pipes {
+        foreach id [pid $pipe] { catch {exec kill $id} }
+    }
+    exit 1
+}
+
 # Start a corner's run in the background
 proc start {corner} {
-    global out running
+    global out running pipes
     set dir [file join $out $corner]
     puts "phases: running $corner"
     set pipe [open [list | sh -c "cd '$dir' && exec ngspice -b phases.sp > phases.log 2>&1"] r]
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list finish $corner $pipe]
+    dict set pipes $corner $pipe
     incr running
 }
 
 # Collect a finished run, or stop on a failure
 proc finish {corner pipe} {
-    global out running done results names
+    global out running done results names pipes
     read $pipe
     if {![eof $pipe]} { return }
     fconfigure $pipe -blocking 1
     set failed [catch {close $pipe} message]
+    dict unset pipes $corner
     set log [file join $out $corner phases.log]
     if {$failed} {
-        puts stderr "phases: ngspice failed at $corner: [lindex [split $message \n] 0]; see $log"
-        exit 1
+        stop "phases: ngspice failed at $corner: [lindex [split $message \n] 0]; see $log"
     }
     set text [slurp $log]
     if {[regexp -line {^.*([Ee]rror|failed!|aborted).*$} $text line]} {
-        puts stderr "phases: ngspice reported at $corner: $line; see $log"
-        exit 1
+        stop "phases: ngspice reported at $corner: $line; see $log"
     }
     foreach {name label} $names {
         if {![regexp -line "^$name = (\\S+)" $text -> value] || ![string is double -strict $value]} {
-            puts stderr "phases: $corner printed no $name; see $log"
-            exit 1
+            stop "phases: $corner printed no $name; see $log"
         }
         dict set results $name $corner $value
     }
@@ -186,6 +195,7 @@ proc finish {corner pipe} {
 
 # Run the corners, at most two at once
 set results {}
+set pipes {}
 set running 0
 set done 0
 set queue $corners
