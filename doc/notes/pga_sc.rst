@@ -19,10 +19,13 @@ stage after S1 opens.
 The logic is made of sky130_fd_sc_hd cells. clk is gated by pd and trim_mode
 (nor2_1 and inv_1), so both states hold the gated clock low, which is the p1
 state, and no phase moves while either is high. The phases come from a NOR
-non-overlap loop. p1e falls at the clk rise, p1 falls after one
-clkdlybuf4s50_1 loaded by a 10 x 10 um MIM capacitor, p2 rises after one
-loaded by 15 x 15 um behind p1, and p1e rises again after one loaded by
-15 x 15 um behind p2. Every switch gate is driven by an inv_1, and the
+non-overlap loop. p1e falls at the clk rise, p1 falls after the lead delay,
+p2 rises after a non-overlap delay behind p1, and p1e rises again after a
+second one behind p2. Each delay is an inv_1 that drives a res_high_po_0p35
+resistor into a 6.5 x 6.5 um MIM capacitor (88 fF), and an inv_1 that reads
+the ramp on its rising edge. The resistor is 46 um long (47 kOhm, 4.1 ns of RC
+at tt) for the lead and 52 um (53 kOhm) for each non-overlap. Every switch
+gate is driven by an inv_1, and the
 S1 dummies take dummy_gate, one inv_1 after p1e. A nand2_1 mux hands S_or to
 out_reset in trim mode unless pd is high, and to p1 otherwise. Two dfxtp_1
 flip-flops, clocked by p1e, retime g1 and g0 on its rise. That edge is the
@@ -66,50 +69,135 @@ Phase timing
 You can check the phases with ``tclsh tools/phases.tcl`` after ``make
 netlists``. It places build/sim/pga_sc.spice alone with 150 fF on each summing
 node, 1 pF and 10 kOhm to vcm on each output, and clk, pd and g1 driven through
-1 kOhm with 1 ns edges, and runs tt, ss_cold and ff_hot one after the other.
-Times are taken at vdd/2, and a switch counts as open once both of its gates
-have crossed. Edges are 10 to 90%. The power-down current is the supply
-current of pga_sc alone with pd high and clk running, averaged between clk
-edges. The old column is the same deck run on the netlist of the earlier
-transistor-level phase generator (revision 1a0f2eb, ``-netlist`` option).
+1 kOhm with 1 ns edges. It runs the three corners of the sign-off configuration
+and every corner of benches/crossings.toml, one ngspice run each (``-jobs 2``
+runs two at once, ``-corners`` picks some), writes every figure to
+build/phases/phases.csv, and fails if the p1e lead or any non-overlap is under
+2 ns at any corner. ``make crossings`` runs it after the crossing benches.
 
-================================================  ======  ======  =======  ======  =======  ======
-Figure (schematic netlist, tools/phases.tcl)      tt      old     ss_cold  old     ff_hot   old
-================================================  ======  ======  =======  ======  =======  ======
-p1e falls after clk rises (ns)                    0.35    0.67    0.61     1.03    0.25     0.47
-S1 opens ahead of S_fr (ns)                       1.96    1.80    3.62     2.69    1.35     1.36
-Non-overlap, S_fr open to S_fo closed (ns)        3.35    3.57    6.27     5.05    2.24     2.76
-Non-overlap, S_fo open to S1 or S_fr closed (ns)  3.54    3.49    6.55     4.97    2.40     2.69
-S_or open to S_fo closed (ns)                     3.28    3.48    6.17     4.91    2.20     2.70
-S_fo open to S_or closed (ns)                     3.62    3.76    6.67     5.36    2.46     2.90
-Group C moves after S1 closes (ns)                0.55    0.66    1.00     1.07    0.41     0.47
-Edge of p1e, fall (ns)                            0.11    0.19    0.12     0.23    0.10     0.16
-Edge of p1e, rise (ns)                            0.28    0.39    0.45     0.56    0.25     0.32
-Edge of dummy_gate, rise (ns)                     0.18    0.27    0.28     0.38    0.16     0.22
-Edge of p1, fall (ns)                             0.11    0.18    0.15     0.23    0.10     0.16
-Edge of p1_b, rise (ns)                           0.19    0.28    0.31     0.41    0.16     0.23
-Edge of p2, rise (ns)                             0.21    0.31    0.33     0.44    0.18     0.26
-Edge of p2_b, fall (ns)                           0.18    0.18    0.21     0.22    0.16     0.16
-Edge of reset, fall (ns)                          0.10    0.16    0.13     0.21    0.09     0.14
-Edge of sel_c, rise (ns)                          0.53    0.42    0.89     0.62    0.42     0.35
-Power-down current, clk low (nA)                  0.40    0.48    0.21     0.37    2.49     1.58
-Power-down current, clk high (nA)                 0.27    0.34    0.20     0.32    2.36     0.77
-Worst switch gate off its rail, power-down (mV)   0.00    0.00    0.00     0.00    0.00     0.00
-================================================  ======  ======  =======  ======  =======  ======
+A switch is timed where it starts or stops conducting, not at vdd/2. The deck
+first takes an operating point of one native nfet_03v3_nvt (W = 1.6 um, L =
+0.5 um) and one pfet_01v8_lvt (W = 1 um, L = 0.35 um) with both terminals at
+0.55, 0.8 or 1.05 V and the body on vss or vdd, as in pga_sc, and prints the
+threshold (vth) that the kit's model gives there, so the corner's process,
+supply, temperature and body effect are all in it. ngspice prints the PMOS
+threshold as a magnitude, Vtp. The native device conducts while its gate is
+above V + Vtn and the LVT device while its gate is below V - Vtp, where V is
+the terminal voltage. A CMOS switch counts as closed once either device conducts
+and as open once both are off. Each switch is taken at the terminal voltages it
+can have at that edge, and each figure at the worst of them:
 
-The non-overlap is 2.2 ns at ff_hot, and 6.3 to 6.7 ns at ss_cold, which is
-beyond the 6 ns that the plan aimed at. A loaded cell varies more over the
-corners (2.8 times from ff_hot to ss_cold) than a chain of cells (2.1 times),
-so no load meets both ends with margin, and the fast corner, where the phases
-could overlap, was given the margin. The longer gap at ss_cold shortens p2 by
-1.3 ns; the settle bench, which measures from the clock edge, still gives
-153.3 ns there (limit 160). The inv_1 drivers make the switch
-edges 30 to 45% faster than the earlier drivers. Every edge stays far below the
-RC time of the switches it drives (S1 with about 1.45 pF on the summing node
-is near 2 ns), so the charge of each switch still splits evenly and the dummy
-still cancels S1's share. The amplifier figures below confirm that gain error,
-common mode and offset did not move. The kit cells leak 3 nA more than the
-earlier logic at ff_hot.
+==========  ==========================  ==========================
+Switch      opening                     closing
+==========  ==========================  ==========================
+S1          0.8 V (vcm)                 0.8 V
+S_fr        0.8 V (both plates on vcm)  0.55, 0.8 and 1.05 V (free
+                                        plate at the output level)
+S_fo        0.55, 0.8 and 1.05 V        0.55, 0.8 and 1.05 V
+S_or        0.55, 0.8 and 1.05 V        0.55, 0.8 and 1.05 V
+==========  ==========================  ==========================
+
+The non-overlaps take the latest opening and the earliest closing, and the
+lead takes the earliest opening of S_or. Where V - Vtp is below 0 V the
+PMOS never conducts, which is the case at 0.55 V at ss_cold. The thresholds
+from the kit's models, printed by the deck (V):
+
+========================================  ======  ======  ======  ======  ======  ======
+Corner (and the crossings that share it)  Vtn     Vtn     Vtn     Vtp     Vtp     Vtp
+                                          0.55 V  0.8 V   1.05 V  0.55 V  0.8 V   1.05 V
+========================================  ======  ======  ======  ======  ======  ======
+tt, 1.8 V, 27 C                           -0.136  -0.117  -0.099  0.518   0.478   0.436
+ss, 1.62 V, -40 C (ss_cold and rclow)     0.001   0.020   0.039   0.732   0.695   0.654
+ff, 1.98 V, 85 C (ff_hot and rchigh)      -0.266  -0.247  -0.229  0.322   0.281   0.237
+tt, 1.62 V, 85 C                          -0.211  -0.190  -0.171  0.387   0.342   0.293
+ss, 1.62 V, 85 C                          -0.156  -0.135  -0.114  0.510   0.464   0.415
+ff, 1.62 V, 85 C                          -0.266  -0.247  -0.229  0.262   0.217   0.169
+ff, 1.98 V, -40 C                         -0.102  -0.085  -0.070  0.530   0.498   0.463
+========================================  ======  ======  ======  ======  ======  ======
+
+The timing of the present generator, from ``tclsh tools/phases.tcl -jobs 2``
+on the schematic netlist of revision 813c8bd (ns). The columns are S1 opening
+after the clk rise, S_fr and S_or opening after S1 (the lead), S_fo closing
+after S_fr or S1 and after S_or open, and S_fr or S1 and S_or closing after
+S_fo opens:
+
+========================  =====  =====  =====  =====  =====  =====  =====
+Corner                    S1     lead   lead   S_fr   S_or   S_fo   S_fo
+                          opens  S_fr   S_or   to     to     to     to
+                                               S_fo   S_fo   S_fr   S_or
+========================  =====  =====  =====  =====  =====  =====  =====
+``tt``                    0.37   3.31   3.36   3.41   3.33   3.46   3.59
+``ss_cold``               0.61   5.01   5.09   5.08   4.96   5.24   5.38
+``ff_hot``                0.27   2.53   2.56   2.58   2.52   2.62   2.74
+``tt_162v_85c_rclow``     0.47   2.93   2.99   2.90   2.80   2.96   3.11
+``tt_162v_85c_rchigh``    0.47   4.64   4.69   4.81   4.72   4.88   5.03
+``ss_162v_85c_rclow``     0.57   3.07   3.14   2.97   2.85   3.05   3.24
+``ss_162v_85c_rchigh``    0.57   4.75   4.82   4.85   4.73   4.93   5.11
+``ff_162v_85c_rclow``     0.40   2.89   2.93   2.87   2.79   2.94   3.07
+``ff_162v_85c_rchigh``    0.40   4.63   4.67   4.84   4.76   4.92   5.05
+``ff_198v_85c_rchigh``    0.27   4.15   4.18   4.41   4.35   4.46   4.57
+``ss_162v_m40c_rclow``    0.61   3.30   3.38   3.17   3.04   3.33   3.46
+``ff_198v_m40c_rclow``    0.23   2.31   2.35   2.36   2.31   2.41   2.51
+``ff_198v_m40c_rchigh``   0.23   3.75   3.79   3.99   3.94   4.05   4.14
+========================  =====  =====  =====  =====  =====  =====  =====
+
+Every lead and non-overlap is at least 2.31 ns (ff, 1.98 V, -40 C, res and cap
+low) and at most 5.38 ns (ss_cold), inside the 2 to 6 ns of the plan. The
+delays spread 2.2 times between those two corners. The RC alone spreads 1.7
+times (res_high_po +/-14%, MIM +/-11%, and +0.05%/K of the resistor), and the
+rest is the logic and the reading inverter, which is slow on a ramp at
+ss_cold. The group C figure (first group device to change state after S1
+closes) is 0.30 to 0.68 ns. The edges and the power-down current at the CI
+corners, from the same run:
+
+================================================  ======  =======  ======
+Figure (schematic netlist, tools/phases.tcl)      tt      ss_cold  ff_hot
+================================================  ======  =======  ======
+Edge of p1e, fall, 10 to 90% (ns)                 0.11    0.12     0.10
+Edge of p1e, rise (ns)                            0.28    0.45     0.25
+Edge of dummy_gate, rise (ns)                     0.18    0.29     0.16
+Edge of p1, fall (ns)                             0.11    0.15     0.10
+Edge of p1_b, rise (ns)                           0.19    0.31     0.17
+Edge of p2, rise (ns)                             0.21    0.33     0.19
+Edge of p2_b, fall (ns)                           0.11    0.14     0.11
+Edge of reset, fall (ns)                          0.10    0.13     0.09
+Edge of sel_c, rise (ns)                          0.53    0.89     0.42
+Power-down current, clk low (nA)                  0.41    0.21     2.49
+Power-down current, clk high (nA)                 0.28    0.20     2.36
+Worst switch gate off its rail, power-down (mV)   0.00    0.00     0.00
+================================================  ======  =======  ======
+
+Every edge stays far below the RC time of the switches it drives (S1 with about
+1.45 pF on the summing node is near 2 ns), so the charge of each switch still
+splits evenly and the dummy still cancels S1's share. The edges are fast enough
+that the threshold moves a figure little: timed at vdd/2 with both gates
+crossed, the earlier generator gave the same leads and non-overlaps to within
+0.06 ns.
+
+The longer lead delays the start of p2 at the slow corners. S_fo now closes
+10.7 ns after the clk rise at ss_cold against 10.5 ns before, and 7.1 ns at tt
+against 5.7 ns. Each run below is ``signoff sim signoff/nookgain.toml BENCH
+--corner C -j 1`` on the schematic netlists with the core from its extraction,
+before (fd22b45) and after (813c8bd) the change:
+
+==============================================  =======  ======  ======
+Figure                                          corner   before  after
+==============================================  =======  ======  ======
+settle_ns, settling at gain 4 (at most 160 ns)  tt       110.34  110.34
+the same                                        ss_cold  153.33  153.33
+samples at 2.5 MS/s, from the clk rise (ns)     tt       110.25  109.08
+the same                                        ss_cold  146.12  142.22
+gain error at gain 4 (%)                        tt       0.2738  0.2738
+user CPU time of the gain bench (s)             tt       37.1    34.0
+time points of the gain bench                   tt       5027    4968
+==============================================  =======  ======  ======
+
+settle_ns is the worst of the two steps in long p2 phases, timed from the
+input step, and the two samples, timed from the clk rise. The steps set it at
+both corners, so the phases do not move it, and the samples settled faster
+after the change. The RC delays add no simulation time; the gain bench ran
+slightly faster. The CPU times come from /usr/bin/time around signoff, with
+other runs on the machine.
 
 Comparison with the earlier netlist
 -----------------------------------
@@ -207,7 +295,8 @@ every gain, which gives beta = 0.178 with the stand-in's 150 fF, so the cell
 adds about 8 fF to each summing node. For ss at 85 C and 1.62 V the switches
 reach 2.43 kOhm at 1.05 V and S1 2.34 kOhm at 0.8 V, which is above the 2 kOhm
 that the sizing holds at ss_cold. The extra 0.2 ns of RC is negligible against
-the settling time. The phase generator has not been run at the crossings.
+the settling time. The phase check of the section above covers the
+crossings.
 
 Design failures
 ---------------
@@ -261,7 +350,25 @@ the earlier transistor chains, with twice the time points and iterations, and
 a trim sample of the CI run took 611 to 684 s against 159 to 178 s before,
 which would have put CI near an hour. With one cell in each chain the same
 deck took 25 s, so the cells themselves, each switching slow internal nodes
-for some 0.4 ns after every edge, cost the time. Each chain is now one
+for some 0.4 ns after every edge, cost the time. Each chain then became one
 clkdlybuf4s50_1 loaded by a MIM capacitor (10 x 10 um for the p1e lead, 15 x
-15 um for each non-overlap), and the gain bench takes 28 s again.
+15 um for each non-overlap), and the gain bench took 28 s again.
 
+The loaded delay cells were never run at the crossings, and the phase check
+timed each gate at vdd/2. Run at every crossing and timed at the switches' own
+thresholds, they gave a p1e lead of 1.22 ns and a non-overlap of 1.97 ns (S_or
+open to S_fo closed) at ff, 1.98 V, -40 C with res and cap low, and the lead
+was under 2 ns at five more corners (1.96 ns at tt, 1.35 ns at ff_hot). At
+ss_cold the non-overlap was 6.2 to 6.7 ns. The cause is that a kit cell loaded
+by a MIM capacitor follows the transistors' drive and the capacitor corner
+together, 3.1 times from the fast cold corner to ss_cold, so no load gives 2 ns
+at one end without more than 6 ns at the other. Each delay became
+an inv_1 driving a poly resistor into a MIM capacitor, read by an inv_1, which
+spreads 2.2 times. The first try took the resistor straight from the NOR and
+inverter outputs that feed the switch drivers and let the NOR gates read the
+ramps. The NOR's weak pull-up, loaded by the resistor, made the non-overlap 13
+ns at ss_cold. A separate
+inv_1 now drives each resistor. With the resistor doubled and the capacitor
+halved the spread stayed at 2.2 times, so the driver does not set it. The
+sizes give 2.31 ns at the fast cold corner and at most 5.38 ns at ss_cold
+(see Phase timing).

@@ -272,11 +272,15 @@ them:
 
 ``make crossings`` runs each block's shortest bench once at every one of
 these corners, on the nominal sample, with
-``signoff sim benches/crossings.toml`` and three runs at a time. It writes
-its runs under build/crossings/sim and its log to
-build/crossings/crossings.log, prints the rows, and fails if a row is missed.
-The rows that hold a mismatch run (the trim bench's) are left out there, so
-the trim figures below are held to their limits by hand.
+``signoff sim benches/crossings.toml`` and ``JOBS`` runs at a time (three
+unless you set it). It writes its runs under build/crossings/sim and its log
+to build/crossings/crossings.log, and prints the rows. It then runs the phase
+check of pga_sc alone (tools/phases.tcl, see Phase timing in the pga_sc notes)
+at the three CI corners and at every crossing, two runs at a time, and writes
+it to build/crossings/phases.log. It fails if a row is missed or if the p1e
+lead or a non-overlap is under 2 ns at any corner. The rows that hold a
+mismatch run (the trim bench's) are left out there, so the trim figures below
+are held to their limits by hand.
 
 .. list-table::
    :header-rows: 1
@@ -747,3 +751,321 @@ The least room is in the gain error at fast transistors, 1.62 V, 85 C and
 low passives, where the top of the swing still compresses a little, and in
 the saturation margin at the slow corner of the same supply and
 temperature.
+
+Crossings with the RC phase generator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The phase generator of pga_sc had never been run at the crossings. Its delays
+became RC delays (see the design failures in the pga_sc notes), and ``make
+crossings JOBS=2`` ran once on revision 813c8bd, which holds that change. The
+core came from its extraction and the other blocks from their schematics,
+nominal sample. The run took 42 minutes of wall time (36 for the benches and
+5 for the phase check) with other runs on the machine. Every row held at every one of the ten corners, and the phase check
+held the p1e lead and every non-overlap between 2 and 6 ns there and at the
+three CI corners. No figure failed.
+
+The pga bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_err_worst_pct (at most 1)
+     - cm_excursion_mv (at most 50)
+     - sat_margin_mv (at least 50)
+     - gain_change_err_pct (at most 1)
+     - Result
+   * - ``tt_162v_85c_rclow``
+     - 0.691
+     - 14.4
+     - 61.1
+     - 0.170
+     - pass
+   * - ``tt_162v_85c_rchigh``
+     - 0.500
+     - 8.9
+     - 103.4
+     - 0.117
+     - pass
+   * - ``ss_162v_85c_rclow``
+     - 0.672
+     - 20.3
+     - 55.4
+     - 0.142
+     - pass
+   * - ``ss_162v_85c_rchigh``
+     - 0.479
+     - 14.4
+     - 101.9
+     - 0.097
+     - pass
+   * - ``ff_162v_85c_rclow``
+     - 0.738
+     - 8.1
+     - 64.8
+     - 0.216
+     - pass
+   * - ``ff_162v_85c_rchigh``
+     - 0.544
+     - 1.6
+     - 104.9
+     - 0.151
+     - pass
+   * - ``ff_198v_85c_rchigh``
+     - 0.257
+     - 5.4
+     - 112.8
+     - 0.019
+     - pass
+   * - ``ss_162v_m40c_rclow``
+     - 0.370
+     - 15.6
+     - 59.8
+     - 0.019
+     - pass
+   * - ``ff_198v_m40c_rclow``
+     - 0.249
+     - 2.7
+     - 85.7
+     - 0.006
+     - pass
+   * - ``ff_198v_m40c_rchigh``
+     - 0.219
+     - 7.4
+     - 87.4
+     - 0.005
+     - pass
+
+At the three corners at 1.98 V the rows sat_margin_ff_162v and
+function_ff_162v also ran the pga bench at 1.62 V. It gave a worst gain error
+of 0.544%, 0.371% and 0.313% and a saturation margin of 104.9, 56.7
+and 79.7 mV at ``ff_198v_85c_rchigh``, ``ff_198v_m40c_rclow`` and
+``ff_198v_m40c_rchigh``.
+
+The trimdac and startup benches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - lsb_mv (at most 0.8)
+     - range_mv (at least 12)
+     - start_us (at most 1.5)
+     - ibias_run_ua
+     - Result
+   * - ``tt_162v_85c_rclow``
+     - 0.7938
+     - 12.23
+     - 0.00
+     - 2.362
+     - pass
+   * - ``tt_162v_85c_rchigh``
+     - 0.7944
+     - 12.23
+     - 0.00
+     - 1.699
+     - pass
+   * - ``ss_162v_85c_rclow``
+     - 0.7933
+     - 12.23
+     - 0.00
+     - 2.454
+     - pass
+   * - ``ss_162v_85c_rchigh``
+     - 0.7941
+     - 12.23
+     - 0.00
+     - 1.761
+     - pass
+   * - ``ff_162v_85c_rclow``
+     - 0.7941
+     - 12.23
+     - 0.00
+     - 2.272
+     - pass
+   * - ``ff_162v_85c_rchigh``
+     - 0.7946
+     - 12.23
+     - 0.00
+     - 1.638
+     - pass
+   * - ``ff_198v_85c_rchigh``
+     - 0.7948
+     - 12.24
+     - 0.00
+     - 1.711
+     - pass
+   * - ``ss_162v_m40c_rclow``
+     - 0.7951
+     - 12.20
+     - 0.00
+     - 1.754
+     - pass
+   * - ``ff_198v_m40c_rclow``
+     - 0.7961
+     - 12.21
+     - 0.00
+     - 1.728
+     - pass
+   * - ``ff_198v_m40c_rchigh``
+     - 0.7967
+     - 12.21
+     - 0.00
+     - 1.243
+     - pass
+
+The trim bench on its nominal sample, each figure held by hand to the limit of
+its row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - offset_mv (at most 1.0)
+     - reach_margin_mv (at least 0)
+     - typcode_offset_mv (at most 1.5, stretch)
+     - cm_excursion_mv (at most 50)
+     - gain_err_ends_pct (at most 1)
+     - Result
+   * - ``tt_162v_85c_rclow``
+     - 0.579
+     - 12.19
+     - 0.579
+     - 14.4
+     - 0.696
+     - pass
+   * - ``tt_162v_85c_rchigh``
+     - 0.559
+     - 12.20
+     - 0.559
+     - 8.9
+     - 0.503
+     - pass
+   * - ``ss_162v_85c_rclow``
+     - 0.578
+     - 12.19
+     - 0.578
+     - 20.3
+     - 0.676
+     - pass
+   * - ``ss_162v_85c_rchigh``
+     - 0.558
+     - 12.20
+     - 0.558
+     - 14.4
+     - 0.480
+     - pass
+   * - ``ff_162v_85c_rclow``
+     - 0.581
+     - 12.19
+     - 0.581
+     - 8.1
+     - 0.744
+     - pass
+   * - ``ff_162v_85c_rchigh``
+     - 0.560
+     - 12.20
+     - 0.560
+     - 1.6
+     - 0.547
+     - pass
+   * - ``ff_198v_85c_rchigh``
+     - 0.562
+     - 12.21
+     - 0.562
+     - 5.4
+     - 0.257
+     - pass
+   * - ``ss_162v_m40c_rclow``
+     - 0.577
+     - 12.18
+     - 0.577
+     - 15.6
+     - 0.369
+     - pass
+   * - ``ff_198v_m40c_rclow``
+     - 0.582
+     - 12.19
+     - 0.582
+     - 2.7
+     - 0.248
+     - pass
+   * - ``ff_198v_m40c_rchigh``
+     - 0.560
+     - 12.19
+     - 0.560
+     - 7.4
+     - 0.218
+     - pass
+
+The phase check (tools/phases.tcl, schematic netlist of pga_sc alone), in ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - p1e lead, least (at least 2)
+     - non-overlap, least (at least 2)
+     - non-overlap, most
+     - Result
+   * - ``tt_162v_85c_rclow``
+     - 2.93
+     - 2.80
+     - 3.11
+     - pass
+   * - ``tt_162v_85c_rchigh``
+     - 4.64
+     - 4.72
+     - 5.03
+     - pass
+   * - ``ss_162v_85c_rclow``
+     - 3.07
+     - 2.85
+     - 3.24
+     - pass
+   * - ``ss_162v_85c_rchigh``
+     - 4.75
+     - 4.73
+     - 5.11
+     - pass
+   * - ``ff_162v_85c_rclow``
+     - 2.89
+     - 2.79
+     - 3.07
+     - pass
+   * - ``ff_162v_85c_rchigh``
+     - 4.63
+     - 4.76
+     - 5.05
+     - pass
+   * - ``ff_198v_85c_rchigh``
+     - 4.15
+     - 4.35
+     - 4.57
+     - pass
+   * - ``ss_162v_m40c_rclow``
+     - 3.30
+     - 3.04
+     - 3.46
+     - pass
+   * - ``ff_198v_m40c_rclow``
+     - 2.31
+     - 2.31
+     - 2.51
+     - pass
+   * - ``ff_198v_m40c_rchigh``
+     - 3.75
+     - 3.94
+     - 4.14
+     - pass
+
+At the CI corners the same run gave a lead of 3.31, 5.01 and 2.53 ns and a
+non-overlap of 3.33 to 3.59, 4.96 to 5.38 and 2.52 to 2.74 ns at tt, ss_cold
+and ff_hot. The pga_sc notes give every figure of the check.
+
+Against the run on 8c007fa, with the transistor-level phase generator, each
+worst figure in the table of the section above is the same to the digits shown
+there, at the same corner, except the trimmed offset at
+``ff_198v_m40c_rclow`` (0.583 then, 0.582 mV now). The least room is still in
+the gain error at ``ff_162v_85c_rclow`` and the saturation margin at
+``ss_162v_85c_rclow``.
