@@ -1,5 +1,8 @@
 * Trim deck body: amplifier, trim logic in d_cosim, kit buffers on its outputs
 
+* The comparator decides small inputs only with a tight truncation error
+.option trtol=1
+
 * Supply and references
 vss vss 0 0
 vsup vsup 0 {vdd}
