@@ -4,19 +4,19 @@ K {}
 V {}
 S {}
 E {}
-T {pga_sc: switched-capacitor network and phase generator} 80 -1860 0 0 0.6 0.6 {}
+T {pga_sc: switched-capacitor network and phase generator} 80 -2560 0 0 0.6 0.6 {}
 T {Switches: native nfet_03v3_nvt W 1.6 L 0.5 beside pfet_01v8_lvt W 1 L 0.35. At ss_cold an LVT NMOS with its source at 0.8 V
 conducts only 30 to 110 kOhm um and the native device 2.2 kOhm um, so the NMOS is native and the LVT PMOS helps towards 1.05 V.
-No switch terminal goes below 0.55 V, so the native device is off with its gate at 0 V.} 80 -1800 0 0 0.2 0.2 {}
-T {Unit capacitor Cu = 250 fF (cap_mim_m3_1, W = L = 11.03 um), top plate (c0) on the summing node} 80 -1640 0 0 0.2 0.2 {}
-T {positive half} 80 -1560 0 0 0.3 0.3 {}
-T {negative half, mirrored} 80 1640 0 0 0.3 0.3 {}
+No switch terminal goes below 0.55 V, so the native device is off with its gate at 0 V.} 80 -2500 0 0 0.2 0.2 {}
+T {Unit capacitor Cu = 250 fF (cap_mim_m3_1, W = L = 11.03 um), top plate (c0) on the summing node} 80 -2320 0 0 0.2 0.2 {}
+T {positive half} 80 -2240 0 0 0.3 0.3 {}
+T {negative half, mirrored} 80 2260 0 0 0.3 0.3 {}
 T {Phase generator, drivers, S_or select and gain retiming: sky130_fd_sc_hd cells on vdd and vss} 2000 -1640 0 0 0.4 0.4 {}
 
-C {iopin.sym} 80 -1700 0 1 {name=p1 lab=vdd}
-N 80 -1700 1500 -1700 {lab=vdd}
-C {iopin.sym} 80 1760 0 1 {name=p2 lab=vss}
-N 80 1760 1500 1760 {lab=vss}
+C {iopin.sym} 80 -2380 0 1 {name=p1 lab=vdd}
+N 80 -2380 1500 -2380 {lab=vdd}
+C {iopin.sym} 80 2440 0 1 {name=p2 lab=vss}
+N 80 2440 1500 2440 {lab=vss}
 
 C {ipin.sym} 80 -1400 0 0 {name=p3 lab=inp}
 C {ipin.sym} 80 1460 0 0 {name=p4 lab=inn}
@@ -133,6 +133,82 @@ T {2 Cu, group C} 560 -540 0 0 0.15 0.15 {}
 N 630 -480 700 -480 {lab=xp}
 N 630 -380 700 -380 {lab=xp}
 
+N 160 -1400 160 -2000 {lab=inp}
+N 160 -2000 270 -2000 {lab=inp}
+
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 300 -2020 1 0 {name=Msdinp_n L=0.5 W=1.6 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1920 3 0 {name=Msdinp_p L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 270 -2000 270 -1940 {lab=inp}
+N 330 -2000 330 -1940 {lab=plate_dp}
+C {lab_pin.sym} 300 -2000 3 0 {name=l201 lab=vss}
+C {lab_pin.sym} 300 -1940 1 0 {name=l202 lab=vdd}
+C {lab_pin.sym} 300 -2040 1 0 {name=l203 lab=sel_d}
+C {lab_pin.sym} 300 -1900 3 0 {name=l204 lab=sel_d_b}
+T {group D to input, 1.7 ns with 4 Cu} 340 -2050 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 300 -1800 1 0 {name=Msdcmp_n L=0.5 W=1.6 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1700 3 0 {name=Msdcmp_p L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 270 -1780 270 -1720 {lab=vcm}
+N 330 -1780 330 -1720 {lab=plate_dp}
+C {lab_pin.sym} 300 -1780 3 0 {name=l205 lab=vss}
+C {lab_pin.sym} 300 -1720 1 0 {name=l206 lab=vdd}
+C {lab_pin.sym} 300 -1820 1 0 {name=l207 lab=sel_d_b}
+C {lab_pin.sym} 300 -1680 3 0 {name=l208 lab=sel_d}
+N 240 -1780 270 -1780 {lab=vcm}
+C {lab_pin.sym} 240 -1780 0 0 {name=l209 lab=vcm}
+T {group D to vcm} 340 -1830 0 0 0.15 0.15 {}
+N 330 -2000 460 -2000 {lab=plate_dp}
+N 460 -2000 520 -2000 {lab=plate_dp}
+N 520 -2000 570 -2000 {lab=plate_dp}
+N 520 -2000 520 -1900 {lab=plate_dp}
+N 520 -1900 520 -1800 {lab=plate_dp}
+N 520 -1800 520 -1700 {lab=plate_dp}
+N 520 -1900 570 -1900 {lab=plate_dp}
+N 520 -1800 570 -1800 {lab=plate_dp}
+N 520 -1700 570 -1700 {lab=plate_dp}
+N 460 -2000 460 -1780 {lab=plate_dp}
+N 330 -1780 400 -1780 {lab=plate_dp}
+N 400 -1780 460 -1780 {lab=plate_dp}
+C {lab_wire.sym} 490 -2000 0 0 {name=l210 lab=plate_dp}
+C {capa.sym} 400 -1750 0 0 {name=Cwire_plate_dp value=5f m=1 lvs_ignore=open}
+C {lab_pin.sym} 400 -1720 0 0 {name=l211 lab=vss}
+T {estimated wire load} 410 -1710 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -2000 1 0 {name=Cd1p model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -1900 1 0 {name=Cd2p model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -1800 1 0 {name=Cd3p model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -1700 1 0 {name=Cd4p model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+T {4 Cu, group D} 560 -2060 0 0 0.15 0.15 {}
+N 630 -2000 660 -2000 {lab=sum_dp}
+N 630 -1900 660 -1900 {lab=sum_dp}
+N 630 -1800 660 -1800 {lab=sum_dp}
+N 630 -1700 660 -1700 {lab=sum_dp}
+N 660 -2000 660 -1900 {lab=sum_dp}
+N 660 -1900 660 -1800 {lab=sum_dp}
+N 660 -1800 660 -1700 {lab=sum_dp}
+N 660 -1700 660 -1660 {lab=sum_dp}
+N 660 -1660 860 -1660 {lab=sum_dp}
+N 860 -1660 900 -1660 {lab=sum_dp}
+C {lab_wire.sym} 760 -1660 0 0 {name=l212 lab=sum_dp}
+C {capa.sym} 860 -1630 0 0 {name=Cwire_sum_dp value=5f m=1 lvs_ignore=open}
+C {lab_pin.sym} 860 -1600 0 0 {name=l213 lab=vss}
+N 700 -1400 700 -1540 {lab=xp}
+N 700 -1540 770 -1540 {lab=xp}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 -1560 3 1 {name=Msdp L=0.5 W=4 nf=2 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 800 -1540 3 0 {name=l214 lab=vss}
+C {lab_pin.sym} 800 -1580 1 0 {name=l215 lab=sel_d}
+N 830 -1540 900 -1540 {lab=sum_dp}
+N 900 -1660 900 -1540 {lab=sum_dp}
+N 900 -1660 1110 -1660 {lab=sum_dp}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1140 -1680 3 1 {name=Msdvp L=0.5 W=1.6 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 1140 -1660 3 0 {name=l216 lab=vss}
+C {lab_pin.sym} 1140 -1700 1 0 {name=l217 lab=sel_d_b}
+N 1170 -1660 1210 -1660 {lab=vcm}
+C {lab_pin.sym} 1210 -1660 0 1 {name=l218 lab=vcm}
+T {S_D, native W 4 (2 fingers) L 0.5: 518 Ohm at 0.8 V and ss_cold, so Ron x 1 pF = 0.52 ns
+(0.88 ns at ss, 85 C, 1.62 V). Closed only at gain 8. Open, it loads the summing node with
+1.7 fF of junction and overlap at gains 1, 2 and 4; W 10 would have added 4.3 fF.} 940 -1570 0 0 0.15 0.15 {}
+T {S_Dv holds group D's summing-side plates on vcm at gains 1, 2, 4 and in trim mode.
+S_D and S_Dv change on the retimed decode only, while S1 holds xp on vcm.} 1260 -1720 0 0 0.15 0.15 {}
+
 N 700 -1400 700 -940 {lab=xp}
 N 700 -940 700 -720 {lab=xp}
 N 700 -720 700 -660 {lab=xp}
@@ -215,6 +291,79 @@ N 1400 0 1400 1460 {lab=outp}
 N 1400 1460 1500 1460 {lab=outp}
 C {iopin.sym} 1500 1460 0 0 {name=p8 lab=outp}
 N 1030 1460 1400 1460 {lab=outp}
+
+N 160 1460 160 2060 {lab=inn}
+N 160 2060 270 2060 {lab=inn}
+
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 300 2040 1 0 {name=Msdinn_n L=0.5 W=1.6 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2140 3 0 {name=Msdinn_p L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 270 2060 270 2120 {lab=inn}
+N 330 2060 330 2120 {lab=plate_dn}
+C {lab_pin.sym} 300 2060 3 0 {name=l219 lab=vss}
+C {lab_pin.sym} 300 2120 1 0 {name=l220 lab=vdd}
+C {lab_pin.sym} 300 2020 1 0 {name=l221 lab=sel_d}
+C {lab_pin.sym} 300 2160 3 0 {name=l222 lab=sel_d_b}
+T {group D to input} 340 2090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 300 1820 1 0 {name=Msdcmn_n L=0.5 W=1.6 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1920 3 0 {name=Msdcmn_p L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 270 1840 270 1900 {lab=vcm}
+N 330 1840 330 1900 {lab=plate_dn}
+C {lab_pin.sym} 300 1840 3 0 {name=l223 lab=vss}
+C {lab_pin.sym} 300 1900 1 0 {name=l224 lab=vdd}
+C {lab_pin.sym} 300 1800 1 0 {name=l225 lab=sel_d_b}
+C {lab_pin.sym} 300 1940 3 0 {name=l226 lab=sel_d}
+N 240 1840 270 1840 {lab=vcm}
+C {lab_pin.sym} 240 1840 0 0 {name=l227 lab=vcm}
+T {group D to vcm} 340 1790 0 0 0.15 0.15 {}
+N 330 2060 460 2060 {lab=plate_dn}
+N 460 2060 520 2060 {lab=plate_dn}
+N 520 2060 570 2060 {lab=plate_dn}
+N 520 2060 520 1960 {lab=plate_dn}
+N 520 1960 520 1860 {lab=plate_dn}
+N 520 1860 520 1760 {lab=plate_dn}
+N 520 1960 570 1960 {lab=plate_dn}
+N 520 1860 570 1860 {lab=plate_dn}
+N 520 1760 570 1760 {lab=plate_dn}
+N 460 2060 460 1840 {lab=plate_dn}
+N 330 1840 400 1840 {lab=plate_dn}
+N 400 1840 460 1840 {lab=plate_dn}
+C {lab_wire.sym} 490 2060 0 0 {name=l228 lab=plate_dn}
+C {capa.sym} 400 1870 0 0 {name=Cwire_plate_dn value=5f m=1 lvs_ignore=open}
+C {lab_pin.sym} 400 1900 0 0 {name=l229 lab=vss}
+T {estimated wire load} 410 1910 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2060 1 0 {name=Cd1n model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1960 1 0 {name=Cd2n model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1860 1 0 {name=Cd3n model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1760 1 0 {name=Cd4n model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+T {4 Cu, group D} 560 2100 0 0 0.15 0.15 {}
+N 630 2060 660 2060 {lab=sum_dn}
+N 630 1960 660 1960 {lab=sum_dn}
+N 630 1860 660 1860 {lab=sum_dn}
+N 630 1760 660 1760 {lab=sum_dn}
+N 660 1760 660 1860 {lab=sum_dn}
+N 660 1860 660 1960 {lab=sum_dn}
+N 660 1960 660 2060 {lab=sum_dn}
+N 660 1760 660 1720 {lab=sum_dn}
+N 660 1720 860 1720 {lab=sum_dn}
+N 860 1720 900 1720 {lab=sum_dn}
+C {lab_wire.sym} 760 1720 0 0 {name=l230 lab=sum_dn}
+C {capa.sym} 860 1750 0 0 {name=Cwire_sum_dn value=5f m=1 lvs_ignore=open}
+C {lab_pin.sym} 860 1780 0 0 {name=l231 lab=vss}
+N 700 1460 700 1600 {lab=xn}
+N 700 1600 770 1600 {lab=xn}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 1580 3 1 {name=Msdn L=0.5 W=4 nf=2 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 800 1600 3 0 {name=l232 lab=vss}
+C {lab_pin.sym} 800 1560 1 0 {name=l233 lab=sel_d}
+N 830 1600 900 1600 {lab=sum_dn}
+N 900 1600 900 1720 {lab=sum_dn}
+N 900 1720 1110 1720 {lab=sum_dn}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1140 1700 3 1 {name=Msdvn L=0.5 W=1.6 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 1140 1720 3 0 {name=l234 lab=vss}
+C {lab_pin.sym} 1140 1680 1 0 {name=l235 lab=sel_d_b}
+N 1170 1720 1210 1720 {lab=vcm}
+C {lab_pin.sym} 1210 1720 0 1 {name=l236 lab=vcm}
+T {S_D} 840 1620 0 0 0.15 0.15 {}
+T {S_Dv} 1180 1640 0 0 0.15 0.15 {}
 
 N 700 1460 700 1000 {lab=xn}
 N 700 1000 700 840 {lab=xn}
@@ -576,18 +725,58 @@ C {capa.sym} 3290 -400 0 0 {name=Cwire_reset value=8f m=1 lvs_ignore=open}
 C {lab_pin.sym} 3290 -370 0 0 {name=l132 lab=vss}
 T {estimated wire loads} 3140 -350 0 0 0.15 0.15 {}
 
-T {gain retiming on the rise of p1e: the flip-flops load after S1 holds the summing nodes and after the ADC
-has sampled, so the groups move only in p1. Decode: 11 acts as 10, trim mode puts every group on vcm.} 2000 -140 0 0 0.2 0.2 {}
-C {ipin.sym} 2000 20 0 0 {name=p14 lab=g1}
-N 2000 20 2110 20 {lab=g1}
-N 2070 0 2110 0 {lab=p1e}
-C {lab_pin.sym} 2070 0 0 0 {name=l133 lab=p1e}
-C {sky130_stdcells/dfxtp_1.sym} 2200 10 0 0 {name=xg1ff VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {ipin.sym} 2000 160 0 0 {name=p15 lab=g0}
-N 2000 160 2110 160 {lab=g0}
-N 2070 140 2110 140 {lab=p1e}
-C {lab_pin.sym} 2070 140 0 0 {name=l134 lab=p1e}
-C {sky130_stdcells/dfxtp_1.sym} 2200 150 0 0 {name=xg0ff VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {gain register: two latches a bit, open in turn on p1e, so that g loads on its rise,
+after S1 holds the summing nodes and the ADC has sampled; the slave opens one
+inverter after the master closes. While pd or trim_mode is high both latches are
+open and the register follows g, so the first sample after wake has the gain set
+during power-down. Decode: 00 A, 01 A B, 10 A B C, 11 A B C D; trim mode puts
+every group on vcm and opens S_D.} 1560 -540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1580 -220 0 0 {name=l237 lab=pd}
+N 1580 -220 1600 -220 {lab=pd}
+C {lab_pin.sym} 1580 -180 0 0 {name=l238 lab=trim_mode}
+N 1580 -180 1600 -180 {lab=trim_mode}
+C {sky130_stdcells/nor2_1.sym} 1660 -200 0 0 {name=xretime VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+N 1720 -200 1760 -200 {lab=retime}
+C {lab_wire.sym} 1740 -200 0 0 {name=l239 lab=retime}
+N 1760 -260 1760 -200 {lab=retime}
+N 1760 -200 1760 -120 {lab=retime}
+N 1760 -260 1800 -260 {lab=retime}
+N 1760 -120 1800 -120 {lab=retime}
+C {lab_pin.sym} 1580 -340 0 0 {name=l240 lab=p1e}
+N 1580 -340 1620 -340 {lab=p1e}
+C {sky130_stdcells/inv_1.sym} 1660 -340 0 0 {name=xp1eb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+N 1700 -340 1720 -340 {lab=p1e_b}
+C {lab_pin.sym} 1720 -340 0 1 {name=l241 lab=p1e_b}
+C {lab_pin.sym} 1780 -300 0 0 {name=l242 lab=p1e}
+N 1780 -300 1800 -300 {lab=p1e}
+C {sky130_stdcells/nand2_1.sym} 1860 -280 0 0 {name=xmopen VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+N 1920 -280 1960 -280 {lab=master_open}
+C {lab_pin.sym} 1960 -280 0 1 {name=l243 lab=master_open}
+C {lab_pin.sym} 1780 -160 0 0 {name=l244 lab=p1e_b}
+N 1780 -160 1800 -160 {lab=p1e_b}
+C {sky130_stdcells/nand2_1.sym} 1860 -140 0 0 {name=xsopen VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+N 1920 -140 2080 -140 {lab=slave_open}
+N 2080 -140 2080 20 {lab=slave_open}
+N 2080 20 2080 160 {lab=slave_open}
+C {lab_wire.sym} 2080 -60 3 0 {name=l245 lab=slave_open}
+C {ipin.sym} 1700 0 0 0 {name=p14 lab=g1}
+N 1700 0 1810 0 {lab=g1}
+C {lab_pin.sym} 1790 20 0 0 {name=l246 lab=master_open}
+N 1790 20 1810 20 {lab=master_open}
+C {sky130_stdcells/dlxtp_1.sym} 1900 10 0 0 {name=xg1master VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+N 1990 0 2110 0 {lab=g1_master}
+C {lab_wire.sym} 2030 0 0 0 {name=l247 lab=g1_master}
+N 2080 20 2110 20 {lab=slave_open}
+C {sky130_stdcells/dlxtp_1.sym} 2200 10 0 0 {name=xg1slave VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {ipin.sym} 1700 140 0 0 {name=p15 lab=g0}
+N 1700 140 1810 140 {lab=g0}
+C {lab_pin.sym} 1790 160 0 0 {name=l249 lab=master_open}
+N 1790 160 1810 160 {lab=master_open}
+C {sky130_stdcells/dlxtp_1.sym} 1900 150 0 0 {name=xg0master VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+N 1990 140 2110 140 {lab=g0_master}
+C {lab_wire.sym} 2030 140 0 0 {name=l250 lab=g0_master}
+N 2080 160 2110 160 {lab=slave_open}
+C {sky130_stdcells/dlxtp_1.sym} 2200 150 0 0 {name=xg0slave VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 N 2290 0 2330 0 {lab=g1_q}
 N 2330 0 2360 0 {lab=g1_q}
 N 2330 0 2330 100 {lab=g1_q}
@@ -642,3 +831,27 @@ C {lab_pin.sym} 3000 340 0 1 {name=l149 lab=sel_a_b}
 C {capa.sym} 2950 370 0 0 {name=Cwire_sel_a_b value=8f m=1 lvs_ignore=open}
 C {lab_pin.sym} 2950 400 0 0 {name=l150 lab=vss}
 T {estimated wire loads} 3020 240 0 0 0.15 0.15 {}
+
+C {lab_pin.sym} 2420 500 0 0 {name=l252 lab=g1_q}
+N 2420 500 2440 500 {lab=g1_q}
+C {lab_pin.sym} 2420 540 0 0 {name=l253 lab=g0_q}
+N 2420 540 2440 540 {lab=g0_q}
+C {sky130_stdcells/nand2_1.sym} 2500 520 0 0 {name=xgeight VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+N 2560 520 2640 520 {lab=gain_eight_b}
+C {lab_wire.sym} 2600 520 0 0 {name=l254 lab=gain_eight_b}
+C {lab_pin.sym} 2610 560 0 0 {name=l255 lab=trim_mode}
+N 2610 560 2640 560 {lab=trim_mode}
+C {sky130_stdcells/nor2_1.sym} 2700 540 0 0 {name=xseld VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+N 2760 540 2790 540 {lab=sel_d}
+N 2790 540 2840 540 {lab=sel_d}
+N 2790 540 2790 480 {lab=sel_d}
+C {lab_pin.sym} 2790 480 1 0 {name=l256 lab=sel_d}
+C {capa.sym} 2790 570 0 0 {name=Cwire_sel_d value=12f m=1 lvs_ignore=open}
+C {lab_pin.sym} 2790 600 0 0 {name=l257 lab=vss}
+C {sky130_stdcells/inv_1.sym} 2880 540 0 0 {name=xseldb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+N 2920 540 2950 540 {lab=sel_d_b}
+N 2950 540 3000 540 {lab=sel_d_b}
+C {lab_pin.sym} 3000 540 0 1 {name=l258 lab=sel_d_b}
+C {capa.sym} 2950 570 0 0 {name=Cwire_sel_d_b value=12f m=1 lvs_ignore=open}
+C {lab_pin.sym} 2950 600 0 0 {name=l259 lab=vss}
+T {estimated wire loads, longer for group D's switches in both halves} 3020 580 0 0 0.15 0.15 {}
