@@ -1,4 +1,4 @@
-noise: .noise of the p2 network at gain 4 plus kT/C of the summing nodes, input-referred estimate
+noise: .noise of the p2 network at gains 4 and 8 plus kT/C of the summing nodes, input-referred estimate
 .include spice/bench_parts.spice
 
 * Supply and references
@@ -9,10 +9,13 @@ vcmsrc vcmsrc 0 {vcm}
 rvcm vcmsrc vcm 500
 rpd pd vss 1k
 
-* p2 held: clk high, ADC on, gain 4, code at mid-scale
+* p2 held: clk high, ADC on, gain 4 (gain8 = 0) or 8 (gain8 = 1), code at
+* mid-scale
+.param gain8=0
 rclk clk vdd 1k
 rg1 g1 vdd 1k
-rg0 g0 vss 1k
+vg0 g0src 0 {gain8 * vdd}
+rg0 g0src g0 1k
 rc4 code4 vdd 1k
 rc3 code3 vss 1k
 rc2 code2 vss 1k
@@ -43,19 +46,27 @@ xcore vdd vss xp xn outp outn vcm pd vbn vbnc vbp vbpc
 ldcp outn xp 1e9
 ldcn outp xn 1e9
 
-* The gain flip-flops hold in p2, so the operating point settles on a
-* group selection of its own. The output noise does not depend on it,
-* because every group plate sits on an AC ground (inp or vcm) and the
-* feedback factor is the same at every gain; the noise is therefore referred
-* to the input through four times the measured signal gain of the selection.
+* The gain register's slave latches hold in p2, so an operating point could
+* settle on any group selection. 1 kOhm from its retime net to ground
+* overrides the nor2_1 that drives it and opens both latches, as power-down
+* does, so that the groups follow g. The resistor is kept out of the noise.
+rfollow xsc.retime 0 1k noisy=0
 
 .control
 set num_threads=1
+
+* Gain 4
 op
 let sel_c = v(xsc.sel_c)
 let sel_b = v(xsc.sel_b)
+let sel_d = v(xsc.sel_d)
 echo "op_group_b_v = $&sel_b"
 echo "op_group_c_v = $&sel_c"
+echo "op_group_d_v = $&sel_d"
+if sel_d gt 0.9
+  echo "noise: the operating point at gain 4 holds group D, so no figure"
+  quit
+end
 let kelvin = v(tsense) + 273.15
 set kelvin_value = "$&kelvin"
 let groups = 1 + (sel_b gt 0.9) + 2 * (sel_c gt 0.9)
@@ -79,15 +90,51 @@ setplot const
 * kT/C of each summing node, sampled in p1 on 5 Cu plus about 0.2 pF of
 * parasitics, referred to the input through 4 Cu; both sides add
 let boltzmann = 1.380649e-23
+let cu = 250e-15
+let cparasitic = 0.2e-12
 let kelvin = $kelvin_value
 let ota_uv = $ota_value
-let csum = 5 * 250e-15 + 0.2e-12
-let cin = 4 * 250e-15
+let csum = 5 * cu + cparasitic
+let cin = 4 * cu
 let ktc_uv = 1e6 * sqrt(2 * boltzmann * kelvin * csum) / cin
 let noise_uvrms = sqrt(ota_uv^2 + ktc_uv^2)
 echo "noise_ota_uvrms = $&ota_uv"
 echo "noise_ktc_uvrms = $&ktc_uv"
 echo "noise_uvrms = $&noise_uvrms"
-echo "noise: estimate from .noise of the p2 network plus kT/C, not a periodic noise analysis"
+
+* Gain 8: group D joins the summing nodes through S_D, so the feedback
+* factor falls, and the noise is referred through the measured gain
+alterparam gain8 = 1
+reset
+op
+let sel_d = v(xsc.sel_d)
+let sel_b = v(xsc.sel_b)
+let sel_c = v(xsc.sel_c)
+echo "g8_op_group_d_v = $&sel_d"
+let wrong = (sel_d lt 0.9) | (sel_c lt 0.9) | (sel_b lt 0.9)
+if wrong
+  echo "noise: the operating point at gain 8 holds groups b $&sel_b c $&sel_c d $&sel_d, so no gain-8 figure"
+  quit
+end
+ac lin 1 10k 10k
+let gain_lf = abs(v(outp) - v(outn)) / 2
+echo "g8_signal_gain = $&gain_lf"
+set gain_value = "$&gain_lf"
+setplot const
+noise v(outp, outn) vin dec 20 1k 1g
+setplot noise2
+let ota_uv = 1e6 * onoise_total / $gain_value
+set ota_value = "$&ota_uv"
+setplot const
+* kT/C sampled on 9 Cu plus the same parasitics, referred through 8 Cu
+let ota_uv = $ota_value
+let csum = 9 * cu + cparasitic
+let cin = 8 * cu
+let ktc_uv = 1e6 * sqrt(2 * boltzmann * kelvin * csum) / cin
+let g8_noise_uvrms = sqrt(ota_uv^2 + ktc_uv^2)
+echo "g8_noise_ota_uvrms = $&ota_uv"
+echo "g8_noise_ktc_uvrms = $&ktc_uv"
+echo "g8_noise_uvrms = $&g8_noise_uvrms"
+echo "noise: estimates from .noise of the p2 network plus kT/C, not a periodic noise analysis"
 .endc
 .end

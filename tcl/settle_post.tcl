@@ -7,13 +7,41 @@ if {![info exists env(SIGNOFF_DIR)]} {
     puts stderr "settle: SIGNOFF_DIR is not set"
     exit 1
 }
+
+# Gain 4 runs up to 4.9 us and gain 8 after it
+set gain8_from 4.9e-6
+
+# Keep the points of a record between two times
+proc cut {raw from to} {
+    set times [measure::raw::vector $raw time]
+    set first -1
+    set last -1
+    set i 0
+    foreach t $times {
+        if {$t >= $from && $t <= $to} {
+            if {$first < 0} { set first $i }
+            set last $i
+        }
+        incr i
+    }
+    if {$first < 0} { error "no points between $from and $to" }
+    set vectors {}
+    dict for {name values} [dict get $raw vectors] {
+        dict set vectors $name [lrange $values $first $last]
+    }
+    dict set raw vectors $vectors
+    return $raw
+}
+
 set path [file join $env(SIGNOFF_DIR) settle.raw]
 puts "settle: reading $path"
-set args [list {v(outp) v(outn)} {v(inpsrc) v(innsrc)} v(clk) [expr {$env(SIGNOFF_VDD) / 2}] 0.001 5e-9]
+set threshold [expr {$env(SIGNOFF_VDD) / 2}]
+set args [list {v(outp) v(outn)} {v(inpsrc) v(innsrc)} v(clk) $threshold 0.001 5e-9]
 if {[catch {
     set raw [measure::raw::read $path]
-    set samples [measure::sample_steps $raw {*}$args]
-    set steps [measure::steps_outside [measure::settle_steps $raw {*}$args] $samples]
+    set gain4 [cut $raw 0 $gain8_from]
+    set samples [measure::sample_steps $gain4 {*}$args]
+    set steps [measure::steps_outside [measure::settle_steps $gain4 {*}$args] $samples]
 } message]} {
     puts stderr "settle: $message"
     exit 1
@@ -42,3 +70,34 @@ foreach sample $samples {
     puts [format "%s = %.3f" $name [expr {[lindex $sample 1] * 1e9}]]
 }
 puts [format "settle_ns = %.3f" [expr {[measure::settle_worst [concat $steps $samples]] * 1e9}]]
+
+# Gain 8: each long p2 settles from the rising clock edge, where the output
+# starts from the ADC's charge at the other end of the range
+if {[catch {
+    set gain8 [cut $raw $gain8_from [lindex [measure::raw::vector $raw time] end]]
+    set times [measure::raw::vector $gain8 time]
+    set output [measure::difference $gain8 v(outp) v(outn)]
+    set clock [measure::raw::vector $gain8 v(clk)]
+    set settled {}
+    set after [lindex $times 0]
+    while {![catch {measure::crossing $times $clock $threshold rise $after} edge]} {
+        set fall [measure::crossing $times $clock $threshold fall $edge]
+        lassign [measure::window $times $output $edge [expr {$fall - 5e-9}]] window_t window_v
+        set time [measure::settle_time $window_t $window_v $edge 0.001]
+        set sign [expr {[lindex $window_v end] > 0 ? "rise" : "fall"}]
+        puts [format "settle: gain 8, %s from the clock edge at %.1f ns settles in %.2f ns" \
+            $sign [expr {$edge * 1e9}] [expr {$time * 1e9}]]
+        lappend settled $sign $time
+        set after [expr {$fall + 1e-12}]
+    }
+} message]} {
+    puts stderr "settle: gain 8: $message"
+    exit 1
+}
+if {[llength $settled] != 4 || [lindex $settled 0] ne "rise" || [lindex $settled 2] ne "fall"} {
+    puts stderr "settle: gain 8: expected a rising and a falling step, found {$settled}"
+    exit 1
+}
+puts [format "g8_settle_rise_ns = %.3f" [expr {[lindex $settled 1] * 1e9}]]
+puts [format "g8_settle_fall_ns = %.3f" [expr {[lindex $settled 3] * 1e9}]]
+puts [format "g8_settle_ns = %.3f" [expr {max([lindex $settled 1], [lindex $settled 3]) * 1e9}]]
