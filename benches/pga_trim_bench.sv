@@ -49,6 +49,9 @@ module pga_trim_bench;
     int         zero_codes[6]   = '{16, 24, 8, 1, 17, 31};
     real        far_offsets[6]  = '{20.0e-3, -20.0e-3, 50.0e-3, -50.0e-3, 0.3, -0.3};
     logic [4:0] stored_codes[4] = '{5'b01011, 5'b00000, 5'b11111, 5'b10101};
+    logic [1:0] change_from[3]  = '{2'b10, 2'b11, 2'b10};
+    logic [1:0] change_to[3]    = '{2'b11, 2'b10, 2'b00};
+    logic [1:0] wake_gains[3]   = '{2'b10, 2'b11, 2'b01};
 
     task automatic fail(input string what);
         failures++;
@@ -200,6 +203,40 @@ module pga_trim_bench;
         return -residual(c);
     endfunction
 
+    // One sample: the input difference steps 5 ns into p2 from zero, the
+    // output is read 2 ns before clk falls, and g can change in the middle
+    // of the p2
+    task automatic take_sample(input real difference, input logic [1:0] change_to, input bit change,
+                               output real result);
+        @(posedge clk) #5;
+        inp = vcm + difference / 2.0;
+        inn = vcm - difference / 2.0;
+        #(PERIOD / 4 - 5.0);
+        if (change) g = change_to;
+        #(PERIOD / 4 - 2.0);
+        result = outp - outn;
+        @(negedge clk) #5;
+        inp = vcm;
+        inn = vcm;
+    endtask
+
+    // Gains of g = 00, 01, 10 and 11
+    function automatic real nominal_gain(input logic [1:0] select);
+        return real'(1 << select);
+    endfunction
+
+    // A sample must come out within 1% of the nominal gain, less the model's
+    // gain error, plus the held code's offset through the noise gain
+    task automatic check_sample(input string name, input logic [1:0] select, input real difference,
+                                input real result);
+        real expected;
+        expected = nominal_gain(select) * (1.0 + amplifier.gain_error * amplifier.beta_scale(select)) * difference
+                 + amplifier.noise_gain_of(select) * amplifier.offset_at(code, 1'b0);
+        if (abs(result - expected) > 0.01 * abs(nominal_gain(select) * difference))
+            fail($sformatf("%s: output %+.5f V, %+.5f V expected at gain %0d",
+                           name, result, expected, int'(nominal_gain(select))));
+    endtask
+
     // Give up after a fixed number of clocks
     initial begin
         repeat (BENCH_LIMIT) @(posedge clk);
@@ -213,6 +250,7 @@ module pga_trim_bench;
         logic [4:0] found, expected;
         real offset;
         real ties[6], zeros[6];
+        real result;
 
         lsb = amplifier.lsb;
         $display("logic: model LSB %.4f mV, search cell %+.4f mV", lsb * 1e3,
@@ -429,6 +467,57 @@ module pga_trim_bench;
         check_held("trim held high through a reset", expected, 3);
         $display("logic: case %0d trim held high through a reset: search from clock %0d to %0d after release, code %05b, %s",
                  cases, started, cycles, code, failures == failed_before ? "pass" : "FAIL");
+
+        // Gain 8: a search at gain 8 ends as at gain 4, and the samples that
+        // follow carry the gain and the noise gain of gain 8
+        $display("logic: gain 8");
+        g = 2'b11;
+        offset_case("search at gain 8", 4.7e-3, 0);
+        failed_before = failures;
+        cases++;
+        take_sample(50.0e-3, 2'b11, 0, result);
+        check_sample("amplify at gain 8, +50 mV", 2'b11, 50.0e-3, result);
+        take_sample(-62.5e-3, 2'b11, 0, result);
+        check_sample("amplify at gain 8, -62.5 mV", 2'b11, -62.5e-3, result);
+        $display("logic: case %0d amplify at gain 8 after the search: %+.5f V at -62.5 mV, %s", cases, result,
+                 failures == failed_before ? "pass" : "FAIL");
+
+        // A gain change in the middle of a p2 leaves that sample at the old
+        // gain, and the next sample has the new one
+        $display("logic: gain changes in p2");
+        foreach (change_from[i]) begin
+            failed_before = failures;
+            cases++;
+            g = change_from[i];
+            take_sample(25.0e-3, 2'b00, 0, result);
+            take_sample(25.0e-3, change_to[i], 1, result);
+            check_sample("sample with g changed in its p2", change_from[i], 25.0e-3, result);
+            take_sample(-25.0e-3, 2'b00, 0, result);
+            check_sample("sample after g changed", change_to[i], -25.0e-3, result);
+            $display("logic: case %0d gain change %0d to %0d in p2: next sample %+.5f V, %s", cases,
+                     int'(nominal_gain(change_from[i])), int'(nominal_gain(change_to[i])), result,
+                     failures == failed_before ? "pass" : "FAIL");
+        end
+
+        // g set during power-down: the first sample after wake has that gain.
+        // pd falls 5 ns into p1, which leaves the bias the rest of the p1.
+        $display("logic: gain set during power-down");
+        foreach (wake_gains[i]) begin
+            failed_before = failures;
+            cases++;
+            low_phase();
+            pd = 1'b1;
+            repeat (2) @(posedge clk);
+            low_phase();
+            g = wake_gains[i];
+            repeat (2) @(posedge clk);
+            @(negedge clk) #5;
+            pd = 1'b0;
+            take_sample(30.0e-3, 2'b00, 0, result);
+            check_sample("first sample after wake", wake_gains[i], 30.0e-3, result);
+            $display("logic: case %0d g set to gain %0d in power-down: first sample %+.5f V, %s", cases,
+                     int'(nominal_gain(wake_gains[i])), result, failures == failed_before ? "pass" : "FAIL");
+        end
 
         $display("logic: %0d cases, largest residual within the reach %.4f mV (%.2f LSB)",
                  cases, largest_residual * 1e3, largest_residual / abs(lsb));

@@ -19,10 +19,10 @@ module pga_model (
 
     // Parameters: the model bench's figures at tt on 1c61ff9, until a
     // parameter file is read
-    real gain_error   = -2.738e-3;  // G (1 + gain_error), the same at every gain
-    real tau_ns       = 13.65;      // closed-loop time constant in p2
+    real gain_error   = -2.738e-3;  // G (1 + gain_error) at gains 1, 2 and 4
+    real tau_ns       = 13.65;      // closed-loop time constant in p2, gains 1, 2 and 4
     real slew_v_ns    = 0.0397;     // differential output slew limit
-    real noise_gain   = 5.820;      // output offset over OTA input offset
+    real noise_gain   = 5.820;      // output offset over OTA input offset, gains 1, 2 and 4
     real offset       = -0.391e-3;  // OTA input offset at code 10000, search off
     real lsb          = -0.787e-3;  // OTA input offset per code step
     real search_step  = 0.392e-3;   // OTA input offset of the search cell
@@ -80,8 +80,20 @@ module pga_model (
         case (select)
             2'b00:   return 1.0;
             2'b01:   return 2.0;
-            default: return 4.0;
+            2'b10:   return 4.0;
+            default: return 8.0;
         endcase
+    endfunction
+
+    // Inverse feedback factor: noise_gain = (5 Cu + Cp) / Cu at gains 1, 2 and
+    // 4, and group D adds 4 Cu at gain 8. The gain error, 1 / (A beta), and
+    // the closed-loop time constant scale with it; the slew does not.
+    function real noise_gain_of(input logic [1:0] select);
+        return select == 2'b11 ? noise_gain + 4.0 : noise_gain;
+    endfunction
+
+    function real beta_scale(input logic [1:0] select);
+        return noise_gain_of(select) / noise_gain;
     endfunction
 
     function real limit(input real x, input real bound);
@@ -93,9 +105,10 @@ module pga_model (
     logic biased = 1'b0;
     always @(negedge pd) pd_fall_ns = $realtime;
 
-    // Gain retimed at the start of p1
-    real gain = 1.0;
-    always @(negedge clk) gain = gain_of(g);
+    // Gain register: loads at the start of p1 from the gated clock, and
+    // follows g while pd or trim_mode is high (polled in the output loop)
+    logic [1:0] select = 2'b00;
+    always @(negedge clk) if (!pd && !trim_mode) select = g;
 
     // Sample the input as S1 opens, then close the loop after the non-overlap
     real  reference = 0.0;
@@ -110,6 +123,7 @@ module pga_model (
     real difference = 0.0;
     real target, change;
     always #(STEP_NS) begin
+        if (pd || trim_mode) select = g;
         biased = !pd && ($realtime - pd_fall_ns >= ready_ns);
         if (pd || (trim_mode ? out_reset : !p2)) begin
             difference = 0.0;
@@ -118,9 +132,9 @@ module pga_model (
             change = trim_rate * offset_at(code, search) * STEP_NS;
             if (biased) difference = difference + limit(change, slew_v_ns * STEP_NS);
         end else if (biased) begin
-            target = gain * (1.0 + gain_error) * ((inp - inn) - reference)
-                   + noise_gain * offset_at(code, search);
-            change = (target - difference) * (1.0 - $exp(-STEP_NS / tau_ns));
+            target = gain_of(select) * (1.0 + gain_error * beta_scale(select)) * ((inp - inn) - reference)
+                   + noise_gain_of(select) * offset_at(code, search);
+            change = (target - difference) * (1.0 - $exp(-STEP_NS / (tau_ns * beta_scale(select))));
             difference = difference + limit(change, slew_v_ns * STEP_NS);
         end
         difference = limit(difference, swing);

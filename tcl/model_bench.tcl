@@ -197,6 +197,13 @@ spit $parameters $text
 puts "model: parameters from the transistors, in $parameters"
 foreach line [split [string trim $text] \n] { puts "model:   $line" }
 
+# Gain 8 needs no run of its own: group D adds 4 Cu to the inverse feedback
+# factor, which scales the gain error and the time constant in the model
+set noise_gain8 [expr {$noise_gain + 4.0}]
+set scale8 [expr {$noise_gain8 / $noise_gain}]
+puts [format "model: gain 8 in the model: noise gain %.4f, gain error %.4f%%, time constant %.3f ns, slew as at gain 4" \
+    $noise_gain8 [expr {$gain_error * $scale8 * 100}] [expr {$tau * $scale8 * 1e9}]]
+
 # Transistors on the agreement schedule
 if {[catch {
     set raw [run_transistors agreement $agree]
