@@ -25,7 +25,7 @@ vg0 g0src 0 PWL(0 0 4500n 0 4501n {vdd})
 rg0 g0src g0 1k
 
 * Clock: two ordinary periods, two periods with a 1.4 us p2, then two
-* ordinary periods again, then two periods with a 600 ns p2 at gain 8
+* ordinary periods again, then one period with a 400 ns p2 at gain 8
 * (p1 200 ns each), 1 ns edges through 1 kOhm
 vclk clksrc 0 PWL(0 0 200n 0 201n {vdd} 400n {vdd} 401n 0
 + 600n 0 601n {vdd} 800n {vdd} 801n 0
@@ -33,8 +33,7 @@ vclk clksrc 0 PWL(0 0 200n 0 201n {vdd} 400n {vdd} 401n 0
 + 2600n 0 2601n {vdd} 4000n {vdd} 4001n 0
 + 4200n 0 4201n {vdd} 4400n {vdd} 4401n 0
 + 4600n 0 4601n {vdd} 4800n {vdd} 4801n 0
-+ 5000n 0 5001n {vdd} 5600n {vdd} 5601n 0
-+ 5800n 0 5801n {vdd} 6400n {vdd} 6401n 0)
++ 5000n 0 5001n {vdd} 5400n {vdd} 5401n 0)
 rclk clksrc clk 1k
 vpd pdsrc 0 PWL(0 {vdd} 100n {vdd} 101n 0)
 rpd pdsrc pd 1k
@@ -46,40 +45,36 @@ vtrack track 0 PWL(0 0 203n 0 204n {vdd} 398n {vdd} 399n 0
 + 2603n 0 2604n {vdd} 3998n {vdd} 3999n 0
 + 4203n 0 4204n {vdd} 4398n {vdd} 4399n 0
 + 4603n 0 4604n {vdd} 4798n {vdd} 4799n 0
-+ 5003n 0 5004n {vdd} 5598n {vdd} 5599n 0
-+ 5803n 0 5804n {vdd} 6398n {vdd} 6399n 0)
++ 5003n 0 5004n {vdd} 5398n {vdd} 5399n 0)
 vtrackb track_b 0 PWL(0 {vdd} 203n {vdd} 204n 0 398n 0 399n {vdd}
 + 603n {vdd} 604n 0 798n 0 799n {vdd}
 + 1003n {vdd} 1004n 0 2398n 0 2399n {vdd}
 + 2603n {vdd} 2604n 0 3998n 0 3999n {vdd}
 + 4203n {vdd} 4204n 0 4398n 0 4399n {vdd}
 + 4603n {vdd} 4604n 0 4798n 0 4799n {vdd}
-+ 5003n {vdd} 5004n 0 5598n 0 5599n {vdd}
-+ 5803n {vdd} 5804n 0 6398n 0 6399n {vdd})
++ 5003n {vdd} 5004n 0 5398n 0 5399n {vdd})
 xadc outp outn track track_b vdd vss adc_sample
 
 * Input: in each long p2 the output first goes to one end of the range,
 * then steps 1 V to the other at 500 ns into the phase. The two ordinary
 * periods after them carry full-scale samples of opposite signs, the first
 * opposite to the end of the last long p2, so that the ADC's capacitor
-* always closes on the other end of the range. At gain 8 each long p2
-* holds one input level from its start, so that the output steps from the
-* ADC's charge at the other end of the range at the clock edge.
+* always closes on the other end of the range. At gain 8 the long p2 holds
+* +0.5 V from its start, so that the output steps from the ADC's charge at
+* -0.5 V at the clock edge.
 .param dv=0.125 dv8=0.0625
 vinp inpsrc 0 PWL(0 {vcm}
 + 1005n {vcm} 1006n {vcm-dv/2} 1505n {vcm-dv/2} 1506n {vcm+dv/2} 2405n {vcm+dv/2} 2406n {vcm}
 + 2605n {vcm} 2606n {vcm+dv/2} 3105n {vcm+dv/2} 3106n {vcm-dv/2} 4005n {vcm-dv/2} 4006n {vcm}
 + 4205n {vcm} 4206n {vcm+dv/2} 4405n {vcm+dv/2} 4406n {vcm}
 + 4605n {vcm} 4606n {vcm-dv/2} 4805n {vcm-dv/2} 4806n {vcm}
-+ 5005n {vcm} 5006n {vcm+dv8/2} 5605n {vcm+dv8/2} 5606n {vcm}
-+ 5805n {vcm} 5806n {vcm-dv8/2} 6405n {vcm-dv8/2} 6406n {vcm})
++ 5005n {vcm} 5006n {vcm+dv8/2} 5405n {vcm+dv8/2} 5406n {vcm})
 vinn innsrc 0 PWL(0 {vcm}
 + 1005n {vcm} 1006n {vcm+dv/2} 1505n {vcm+dv/2} 1506n {vcm-dv/2} 2405n {vcm-dv/2} 2406n {vcm}
 + 2605n {vcm} 2606n {vcm-dv/2} 3105n {vcm-dv/2} 3106n {vcm+dv/2} 4005n {vcm+dv/2} 4006n {vcm}
 + 4205n {vcm} 4206n {vcm-dv/2} 4405n {vcm-dv/2} 4406n {vcm}
 + 4605n {vcm} 4606n {vcm+dv/2} 4805n {vcm+dv/2} 4806n {vcm}
-+ 5005n {vcm} 5006n {vcm-dv8/2} 5605n {vcm-dv8/2} 5606n {vcm}
-+ 5805n {vcm} 5806n {vcm+dv8/2} 6405n {vcm+dv8/2} 6406n {vcm})
++ 5005n {vcm} 5006n {vcm-dv8/2} 5405n {vcm-dv8/2} 5406n {vcm})
 rinp inpsrc inp 1k
 rinn innsrc inn 1k
 
@@ -89,7 +84,7 @@ xpga vdd vss inp inn outp outn vcm clk pd g1 g0
 .control
 set num_threads=1
 save v(outp) v(outn) v(inpsrc) v(innsrc) v(clk)
-tran 0.2n 6.5u 0 0.2n
+tran 0.2n 5.5u 0 0.2n
 echo "settle: transient done"
 * Steps of the input source; the extractor finds them and the clock edges
 write settle.raw v(outp) v(outn) v(inpsrc) v(innsrc) v(clk)

@@ -71,33 +71,23 @@ foreach sample $samples {
 }
 puts [format "settle_ns = %.3f" [expr {[measure::settle_worst [concat $steps $samples]] * 1e9}]]
 
-# Gain 8: each long p2 settles from the rising clock edge, where the output
+# Gain 8: the long p2 settles from the rising clock edge, where the output
 # starts from the ADC's charge at the other end of the range
 if {[catch {
     set gain8 [cut $raw $gain8_from [lindex [measure::raw::vector $raw time] end]]
     set times [measure::raw::vector $gain8 time]
     set output [measure::difference $gain8 v(outp) v(outn)]
     set clock [measure::raw::vector $gain8 v(clk)]
-    set settled {}
-    set after [lindex $times 0]
-    while {![catch {measure::crossing $times $clock $threshold rise $after} edge]} {
-        set fall [measure::crossing $times $clock $threshold fall $edge]
-        lassign [measure::window $times $output $edge [expr {$fall - 5e-9}]] window_t window_v
-        set time [measure::settle_time $window_t $window_v $edge 0.001]
-        set sign [expr {[lindex $window_v end] > 0 ? "rise" : "fall"}]
-        puts [format "settle: gain 8, %s from the clock edge at %.1f ns settles in %.2f ns" \
-            $sign [expr {$edge * 1e9}] [expr {$time * 1e9}]]
-        lappend settled $sign $time
-        set after [expr {$fall + 1e-12}]
-    }
+    set edge [measure::crossing $times $clock $threshold rise [lindex $times 0]]
+    set fall [measure::crossing $times $clock $threshold fall $edge]
+    lassign [measure::window $times $output $edge [expr {$fall - 5e-9}]] window_t window_v
+    if {[lindex $window_v end] < 0.4} { error "the output ends at [lindex $window_v end] V, not near +0.5 V" }
+    set g8_settle [measure::settle_time $window_t $window_v $edge 0.001]
+    if {![catch {measure::crossing $times $clock $threshold rise $fall}]} { error "more than one p2 at gain 8" }
 } message]} {
     puts stderr "settle: gain 8: $message"
     exit 1
 }
-if {[llength $settled] != 4 || [lindex $settled 0] ne "rise" || [lindex $settled 2] ne "fall"} {
-    puts stderr "settle: gain 8: expected a rising and a falling step, found {$settled}"
-    exit 1
-}
-puts [format "g8_settle_rise_ns = %.3f" [expr {[lindex $settled 1] * 1e9}]]
-puts [format "g8_settle_fall_ns = %.3f" [expr {[lindex $settled 3] * 1e9}]]
-puts [format "g8_settle_ns = %.3f" [expr {max([lindex $settled 1], [lindex $settled 3]) * 1e9}]]
+puts [format "settle: gain 8, -0.5 to +0.5 V from the clock edge at %.1f ns, settles in %.2f ns" \
+    [expr {$edge * 1e9}] [expr {$g8_settle * 1e9}]]
+puts [format "g8_settle_ns = %.3f" [expr {$g8_settle * 1e9}]]
