@@ -5,16 +5,21 @@ Design
 ------
 
 pga_sc holds the capacitor network around the OTA, its switches, the gain
-select and the phase generator. Each side has five 250 fF MIM units
-(cap_mim_m3_1, W = L = 11.03 um) with their top plates on the summing node:
-group A (one unit), group B (one unit), group C (two units) and Cf. Every
-switch is a native nfet_03v3_nvt (W = 1.6 um, L = 0.5 um) beside a
+select and the phase generator. Each side has nine 250 fF MIM units
+(cap_mim_m3_1, W = L = 11.03 um): group A (one unit), group B (one unit),
+group C (two units), group D (four units) and Cf. The top plates of groups A
+to C and of Cf sit on the summing node. Group D's top plates sit on a node of
+their own (sum_dp, sum_dn), which the series switch S_D joins to the summing
+node at gain 8 and S_Dv holds on vcm at every other gain and in trim mode.
+Every switch is a native nfet_03v3_nvt (W = 1.6 um, L = 0.5 um) beside a
 pfet_01v8_lvt (W = 1 um, L = 0.35 um). At ss_cold an LVT NMOS with its source
 at 0.8 V conducts only 30 to 110 kOhm um, while the native device conducts
 2.2 kOhm um and still stays off with its gate at 0 V, because no switch
 terminal goes below 0.55 V. S1 only ever sees vcm, so it is the native device
 alone, with a half-size native dummy on the summing node that is driven one
-stage after S1 opens.
+stage after S1 opens. S_D and S_Dv see only the summing node's level near vcm
+as well, so they are native devices alone: S_D is W = 4 um in two fingers,
+L = 0.5 um, and S_Dv has the switch size.
 
 The logic is made of sky130_fd_sc_hd cells. clk is gated by pd and trim_mode
 (nor2_1 and inv_1), so both states hold the gated clock low, which is the p1
@@ -24,21 +29,40 @@ clkdlybuf4s50_1 loaded by a 10 x 10 um MIM capacitor, p2 rises after one
 loaded by 15 x 15 um behind p1, and p1e rises again after one loaded by
 15 x 15 um behind p2. Every switch gate is driven by an inv_1, and the
 S1 dummies take dummy_gate, one inv_1 after p1e. A nand2_1 mux hands S_or to
-out_reset in trim mode unless pd is high, and to p1 otherwise. Two dfxtp_1
-flip-flops, clocked by p1e, retime g1 and g0 on its rise. That edge is the
-falling edge of clk plus the non-overlap, so the groups move only after S1
-holds the summing nodes and after the ADC has sampled. A nor2_1 and inv_1
-decode follows, in which code 11 acts as 10 and trim mode puts every group on
-vcm.
+out_reset in trim mode unless pd is high, and to p1 otherwise.
+
+The gain register holds two dlxtp_1 latches a bit. The master is open while
+p1e is low and the slave while p1e is high, so g loads on the rise of p1e.
+That edge is the falling edge of clk plus the non-overlap, so the groups move
+only after S1 holds the summing nodes and after the ADC has sampled. The
+slave's gate comes one inv_1 after the master's, so that at the rise of p1e
+the master closes before the slave opens. While pd or trim_mode is high, a
+nor2_1 opens both latches and the register follows g, because the gated clock
+gives no edge of p1e then. The first sample after wake therefore has the gain
+set during power-down. A nand2_1, nor2_1 and inv_1 decode follows:
+
+=====  ======================  =================
+g      groups on the input     S_D
+=====  ======================  =================
+00     A                       open
+01     A, B                    open
+10     A, B, C                 open
+11     A, B, C, D              closed
+=====  ======================  =================
+
+Trim mode puts every group on vcm, opens S_D and closes S_Dv, whatever g is.
 
 The schematic (cells/pga_sc.sch) is drawn by hand. The positive half is at the
 top and the negative half below it in mirror order, each running from its input
 bus through the groups and their switches to the summing node, Cf, S1, S_fr and
-S_fo. The outputs are at the right with S_or between them. S_fo of the
-positive half drives outn, because the feedback is crossed, so outn is drawn at
-the top. The logic sits in its own area to the right. The estimated wire loads
-are drawn as capacitors to vss with lvs_ignore=open, so they are in the
-simulation netlist and drop out of the LVS netlist.
+S_fo. Group D, with S_D and S_Dv, is the outermost group of each half, next to
+the supply rail. S_D is drawn at the summing trunk, and in the layout it
+belongs there too, so that the wire to group D's plates loads sum_dp and not
+the summing node. The outputs are at the right with S_or between them. S_fo of
+the positive half drives outn, because the feedback is crossed, so outn is
+drawn at the top. The logic sits in its own area to the right. The estimated
+wire loads are drawn as capacitors to vss with lvs_ignore=open, so they are in
+the simulation netlist and drop out of the LVS netlist.
 
 ============  =========  ==============================================
 Port          Direction  Meaning
@@ -48,8 +72,10 @@ inp, inn      in         amplifier input
 vcm           in         0.8 V reference for S1, S_fr and idle groups
 clk           in         high = p2 (amplify)
 pd            in         power-down, every switch in its p1 state
-g1, g0        in         gain, retimed on the rise of p1e
-trim_mode     in         S1 and S_fr closed, S_fo open, groups on vcm
+g1, g0        in         gain, loaded on the rise of p1e, followed while
+                         pd or trim_mode is high
+trim_mode     in         S1 and S_fr closed, S_fo and S_D open, groups
+                         on vcm
 out_reset     in         drives S_or in trim mode
 xp, xn        inout      summing nodes, to the OTA inputs
 outp, outn    inout      OTA outputs
@@ -173,9 +199,164 @@ error at gain 4 at 0.2738% (tt), and the CI run recorded in the README gives
 every other figure.
 
 The planted fault decode_before_retime now feeds the inv_1 that makes g1_q_b
-from the input g1 in place of the flip-flop output g1_q, so a gain change
+from the input g1 in place of the register output g1_q, so a gain change
 during p2 switches group C at once. On the drawn schematic at tt its row
-(error of a sample with g changed in p2) gave 49.96%, against the 1% limit.
+(error of a sample with g changed in p2) gave 49.96%, against the 1% limit,
+before gain 8 was added and again after it (49.96%, signoff sim pga at tt on
+a copy of b74f0d3 with the patch applied).
+
+Gain 8
+------
+
+At gain 8 the input capacitance is 8 Cu, so the feedback factor falls from
+Cu/(5 Cu + Cp) to Cu/(9 Cu + Cp), about 0.10. The loop is 1.7 times slower
+and 1/(A beta) 1.7 times larger than at gains 1, 2 and 4. Group D's input
+switches are those of the other groups, and with 4 Cu behind them their time
+constant is 1.7 ns at ss_cold.
+
+S_D carries group D's charge to the summing node. Its on-resistance times
+group D's 1 pF must stay under 1 ns at ss_cold, and while it is open its
+junction and overlap load the summing node at gains 1, 2 and 4. The table
+gives the on-resistance with the gate at vdd and both terminals at 0.8 V (1 mV
+across the device), and the capacitance of the open device at 0.8 V from an AC
+run at tt. Both come from small ngspice decks on the kit's combined models,
+outside the project.
+
+=========================  ========  ========  ========  ==============  ========
+S_D (L = 0.5 um)           ss_cold   tt        ff_hot    ss, 85 C,       open, tt
+                                                         1.62 V
+=========================  ========  ========  ========  ==============  ========
+W = 10 um, two fingers     197 Ohm   220 Ohm   235 Ohm   332 Ohm         4.26 fF
+W = 4 um, two fingers      518 Ohm   571 Ohm   604 Ohm   877 Ohm         1.73 fF
+=========================  ========  ========  ========  ==============  ========
+
+S_D is 4 um wide, which gives 0.52 ns with 1 pF at ss_cold and 0.88 ns at the
+slowest crossing for the native device (ss, 85 C, 1.62 V). The drain, which
+has one diffusion of the two fingers, is on the summing node. S_D and S_Dv
+switch on the decode of the register, while S1 holds the summing node on vcm,
+so neither puts charge into a sample. Group D's plates sit on vcm on both
+sides at gains 1, 2 and 4.
+
+The figures come from ``signoff sim signoff/nookgain.toml BENCH --corner C -j
+1`` on a2f99cd, the settling on b74f0d3 (schematic netlists, core from its
+extraction). The ff, 1.62 V column is the ``at = {vdd = 1.62}`` point of
+ff_hot. The pga bench reads gain 8 at the ADC's sampling edge, where the track
+signal of the bench's ADC starts to fall, 1 ns before clk falls. Its linearity
+is the largest distance of five levels (0, +-1/2 and +-1 of full scale) from
+their least-squares line, in % of the 1 V range.
+
+===================================================  =======  =======  =======  ========  ===========
+Figure                                               tt       ss_cold  ff_hot   ff,       limit
+                                                                                1.62 V
+===================================================  =======  =======  =======  ========  ===========
+gain error at gain 8 (%)                             0.532    0.997    0.504    1.204     1
+linearity at gain 8 (% of 1 V)                       0.0083   0.056    0.0075   0.076     0.1
+worst sample at a gain change, 4 to 8, 8 to 4,       0.105    0.543    0.057    0.526     1
+4 to 1 (%)
+settling at gain 8 from the clock edge (ns)          190.7    251.8    146.8              200, stretch
+noise at gain 8, estimate (uVrms)                    95.8     84.6     108.2              150, stretch
+first sample after wake, g changed in power-down     0.0018   0.011    0.0021             1
+(%)
+===================================================  =======  =======  =======  ========  ===========
+
+At ss_cold the gain error at gain 8 is 0.997%, of which about 0.52% is 1/(A
+beta) (the gain-4 figure there, 0.306%, times 1.7) and the rest is linear
+settling not yet complete at the sampling edge. The settling row at gain 8
+(full settling to 0.1%) is missed there, at 251.8 ns against 200 ns, as the
+plan expected. At ff, 1.62 V and 85 C the gain error is 1.204%, almost all
+1/(A beta): 0.739% at gain 4 times the noise gain of gain 8 over that of gain
+4. That crossing needs about 25% more A0 in the core, so the row stands in
+signoff/pending. The linearity holds at every corner, read at the same edge.
+
+The gain-change figure compares the sample in whose p2 g changes, and the
+next one, with a line through the samples of the same gain away from any
+change. Its worst case at ss_cold and at ff, 1.62 V is the sample at +1/2
+full scale in which g changes from 8 to 4, 1.3 mV off the line. At ss_cold
+that is the part of the step not yet settled, which depends on the charge the
+ADC brings back from the sample before (-1/4 full scale here, other levels for
+the reference samples). At ff, 1.62 V, where settling is over, it is the
+curvature of the transfer where A0 is lowest, because the reference line comes
+from samples at zero and below; the samples at gain 4 and gain 1 after a
+change lie 0.2% off their lines there for the same reason.
+
+The noise at gain 8 is an estimate from .noise of the p2 network at gain 8
+plus kT/C of the summing node on 9 Cu and 0.2 pF, referred to the input
+through the measured signal gain (7.96). Its kT/C part is 63 to 78 uV and its
+OTA part 57 to 75 uV, so it is well below the plan's 140 uV.
+
+Gains 1, 2 and 4 with group D
+-----------------------------
+
+At gains 1, 2 and 4 group D adds S_D's open junction and overlap, 1.7 fF, to
+each summing node, and the summing node's 1.45 pF grows by 0.12%. The gain
+error, which is 1/(A beta), and the settling grow by about as much. The
+figures below come from the same command on fd22b45 (before) and a2f99cd
+(after).
+
+==============================================  ==========  ========  ========
+Figure                                          corner      before    after
+==============================================  ==========  ========  ========
+worst gain error at gains 1, 2, 4 (%)           tt          0.27929   0.27956
+the same at 1.62 V (%)                          tt          0.38657   0.38695
+the same (%)                                    ff_hot      0.30580   0.30632
+the same at 1.62 V (%)                          ff_hot      0.73781   0.73874
+output common mode off vcm (mV)                 tt          6.666     6.666
+Vds - Vdsat, least (mV)                         tt          93.79     93.79
+settling at gain 4 (ns)                         tt          110.34    110.45
+settling at gain 4 (ns)                         ss_cold     153.33    153.46
+noise at gain 4, estimate (uVrms)               tt          168.18    168.49
+noise at gain 4, estimate (uVrms)               ss_cold     146.85    148.74
+noise at gain 4, estimate (uVrms)               ff_hot      189.77    192.03
+wake-up (us)                                    tt          0.593     0.593
+wake-up (us)                                    ss_cold     0.793     0.643
+==============================================  ==========  ========  ========
+
+Every locked limit still holds. The README's digits move in the last place
+for the gain error at tt (0.279 to 0.280) and at ff, 1.62 V (0.738 to 0.739),
+and for the settling (110.3 to 110.5 at tt, 153.3 to 153.5 at ss_cold). A
+series switch that meets the on-resistance adds at least about 1.3 fF (W = 3
+um in two fingers), and 1.1 fF would already move the tt gain error to 0.280.
+The noise bench now holds the gain register open, so it measures at the gain
+it names. Before, the operating point chose the group selection, which was
+gain 1 at ss_cold and ff_hot, and that gave 1.2 to 1.3% less noise there.
+
+Gain register
+-------------
+
+``tclsh tools/phases.tcl`` on b74f0d3 gives the group C move after S1 closes
+as 0.64 ns at tt, 1.14 ns at ss_cold and 0.47 ns at ff_hot (0.55, 1.00 and
+0.41 ns with the flip-flops), and every other phase figure within 0.015 ns of
+the table above, except two. The rise of p1e, which the latches' gates load
+more than the flip-flops' clocks did, takes 0.31, 0.48 and 0.27 ns against
+0.28, 0.45 and 0.25 ns, and the power-down current of pga_sc alone is 0.50,
+0.29 and 3.14 nA with clk low against 0.40, 0.21 and 2.49 nA. A copy of its
+deck with g0 switched together with g1 at 700 ns, and both returned to 0 at
+1300 ns while pd is high, gave these figures:
+
+=================================================  ======  =======  ======
+Figure (copy of tools/phases.sp)                   tt      ss_cold  ff_hot
+=================================================  ======  =======  ======
+group D and S_D move after S1 closes (ns)          0.84    1.48     0.64
+the groups follow g in power-down after (ns)       0.65    1.11     0.49
+sel_c and sel_d, highest in the p2 of the change   0.27    0.10     0.39
+(mV)
+=================================================  ======  =======  ======
+
+The wake bench
+changes g from gain 2 to gain 4 at 300 ns, while pd is high, and reads the
+first sample after the release of pd 5 ns into p1 (805 ns), which leaves the
+bias the rest of the p1. On a copy of fd22b45 with that bench, the first
+sample came out at gain 2 (50.3% off) and the wake-up at tt grew from 0.593 to
+0.793 us. With the latches it is 0.0018% off at tt.
+
+The wake-up at ss_cold falls from 0.793 to 0.643 us (the before column is the
+unchanged wake bench on fd22b45, g held at gain 4 throughout). With the
+flip-flops, the releases of pd in p1 (805 to 955 ns) gave a first p2 that was
+not held, because the flip-flops kept whatever state the operating point had
+given them until the first rise of p1e, and at ss_cold that state was not
+gain 4. The 0.79 us of the README's CI run at ss_cold is that fault. With the
+latches the worst release at ss_cold is the one at 955 ns, whose first p2
+begins before the bias is ready. At ff_hot the wake-up is 0.593 us.
 
 Earlier figures of the switches
 -------------------------------
@@ -265,3 +446,19 @@ for some 0.4 ns after every edge, cost the time. Each chain is now one
 clkdlybuf4s50_1 loaded by a MIM capacitor (10 x 10 um for the p1e lead, 15 x
 15 um for each non-overlap), and the gain bench takes 28 s again.
 
+S_D was first 10 um wide, as the plan suggested. Open, it added 4.3 fF to each
+summing node, and the worst gain error at gains 1, 2 and 4 rose from 0.27929%
+to 0.27999% at tt. At 4 um it adds 1.7 fF and still gives 0.52 ns with 1 pF
+at ss_cold.
+
+Gain 8 was first read at the falling edge of clk. The bench's ADC opens its
+switch from 1 ns before that edge, and its charge moved the output by 8.4 mV
+at tt, so the gain error read +1.16% in place of about -0.53%. The pga bench
+now reads gain 8 where the ADC's track signal starts to fall.
+
+The noise bench first set the gain register's slave latches with .nodeset.
+The operating point needed gmin stepping, and two runs of the same deck ended
+on different group selections. A 0 V source on the register's retime net then
+opened both latches, but at ff_hot the operating point of the gain-8 .noise
+failed with a singular matrix at the latches. A 1 kOhm resistor from that net
+to ground, kept out of the noise, opens them and converges at every corner.
