@@ -10,7 +10,7 @@ BENCHES := pga gain settle trimdac loop wake supply pdcur startup noise trim cou
 
 NETLISTS := $(foreach c,$(LEAVES),$(BUILD)/sim/$(c).spice)
 
-.PHONY: all schematics netlists logic logic-bench flow layout layout-png schematic-png test typical signoff check-schematics mismatch crossings plots clean
+.PHONY: all schematics netlists logic logic-bench flow layout layout-png schematic-png test typical signoff check-schematics mismatch crossings column-source plots clean
 
 all: netlists logic layout
 
@@ -56,6 +56,15 @@ logic-bench: logic
 flow:
 	$(TCLSH) logic/flow.tcl
 
+# Run a noisy tool with its output in a log under build/logs, and show the
+# log's end when it fails or leaves its output empty. Magic exits with 0
+# even when its script stops on an error, so the old output is removed
+# first. $(call logged,LOG,COMMAND,OUTPUT)
+LOGS   := $(BUILD)/logs
+logged = mkdir -p $(LOGS) && echo "  $(1) (log in $(LOGS)/$(1).log)" && \
+	{ { $(2) > $(LOGS)/$(1).log 2>&1 && test -s $(3); } || \
+	{ tail -n 30 $(LOGS)/$(1).log; echo "$(1) failed or left $(3) empty"; exit 1; }; }
+
 # Drawn leaves: Magic places the kit's devices and writes the GDS
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGIC_RC)
@@ -65,30 +74,24 @@ DRAWN_SIM := $(foreach c,$(DRAWN),$(BUILD)/layout/$(c).sim.spice)
 
 layout: $(BUILD)/layout/pga_core.gds $(BUILD)/layout/pga_core.sim.spice $(DRAWN_GDS) $(DRAWN_SIM)
 
-# Magic exits with 0 even when its script stops on an error, so the old
-# output is removed first and test -s catches a script that stopped early
 $(BUILD)/layout/pga_core.gds: layout/pga_core.tcl
 	rm -f $@
-	$(MAGIC) layout/pga_core.tcl < /dev/null
-	test -s $@
+	@$(call logged,magic_pga_core,$(MAGIC) layout/pga_core.tcl < /dev/null,$@)
 
 # Extraction for simulation, parallel fingers merged
 $(BUILD)/layout/pga_core.sim.spice: $(BUILD)/layout/pga_core.gds layout/extract.tcl
 	rm -f $@ $(BUILD)/layout/pga_core.flat.spice
-	$(MAGIC) layout/extract.tcl < /dev/null
-	test -s $@
+	@$(call logged,extract_pga_core,$(MAGIC) layout/extract.tcl < /dev/null,$@)
 
 # The other leaves work in folders of their own under build/layout, which
 # the core's script empties, so they are drawn again after the core
 $(DRAWN_GDS): $(BUILD)/layout/%.gds: layout/%.tcl $(BUILD)/layout/pga_core.gds
 	rm -f $@
-	$(MAGIC) layout/$*.tcl < /dev/null
-	test -s $@
+	@$(call logged,magic_$*,$(MAGIC) layout/$*.tcl < /dev/null,$@)
 
 $(DRAWN_SIM): $(BUILD)/layout/%.sim.spice: $(BUILD)/layout/%.gds layout/extract.tcl
 	rm -f $@ $(BUILD)/layout/$*/$*.flat.spice
-	LAYOUT_CELL=$* $(MAGIC) layout/extract.tcl < /dev/null
-	test -s $@
+	@$(call logged,extract_$*,LAYOUT_CELL=$* $(MAGIC) layout/extract.tcl < /dev/null,$@)
 
 # Pictures of the drawn leaves for the notes
 LAYOUT_PNGS := pga_core $(DRAWN)
@@ -111,10 +114,32 @@ schematic-png:
 test:
 	$(TCLSH) tests/all.tcl
 
-# The whole amplifier at typical, nominal sample: prints every bench's figures
-typical: all
-	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out $(BUILD)/typical
-	cat $(BUILD)/typical/spec/table.md
+# The whole amplifier at typical, nominal sample: the tools' output goes to
+# logs under build/logs, each run is named as it starts, and the table of
+# rows follows
+typical: SHELL := /bin/bash
+typical:
+	@mkdir -p $(LOGS)
+	@echo "typical: building (log in $(LOGS)/build.log)"
+	@$(MAKE) --no-print-directory all > $(LOGS)/build.log 2>&1 || \
+		{ tail -n 30 $(LOGS)/build.log; echo "typical: the build failed"; exit 1; }
+	@echo "typical: $(words $(BENCHES)) benches at tt, nominal sample (log in $(LOGS)/typical.log)"
+	@rm -rf $(BUILD)/typical; \
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out $(BUILD)/typical > $(LOGS)/typical.log 2>&1 & \
+	pid=$$!; seen=" "; \
+	while kill -0 $$pid 2> /dev/null; do \
+		sleep 2; \
+		for run in $(BUILD)/typical/spec/*/*/; do \
+			[ -d "$$run" ] || continue; \
+			case "$$seen" in *" $$run "*) continue ;; esac; \
+			seen="$$seen$$run "; \
+			echo "typical: running $$(basename $$(dirname $$run)) at $$(basename $$run)"; \
+		done; \
+	done; \
+	wait $$pid; status=$$?; \
+	grep -E '^row ' $(LOGS)/typical.log | grep -v ', met:' || true; \
+	if [ $$status -ne 0 ]; then tail -n 30 $(LOGS)/typical.log; echo "typical: signoff sim failed"; exit $$status; fi
+	@cat $(BUILD)/typical/spec/table.md
 
 # Trim rows over a long fixed-seed mismatch run at typical, outside CI
 JOBS    ?= 3
@@ -149,6 +174,21 @@ crossings: all
 	$(TCLSH) tools/phases.tcl -jobs $(PHASE_JOBS) -out $(BUILD)/crossings/phases 2>&1 | tee $(BUILD)/crossings/phases.log; \
 	phases=$${PIPESTATUS[0]}; \
 	test $$status -eq 0 -a $$phases -eq 0
+
+# Settling at gain 4 from a column source: the settle bench at tt and
+# ss_cold for each source resistance and line capacitance a side, outside
+# CI. Runs that cannot settle within their phase are listed with the reason.
+COLUMN_R := 1k,2k,5k,10k
+COLUMN_C := 0,1p,2p
+column-source: SHELL := /bin/bash
+column-source: all
+	rm -rf $(BUILD)/column-source
+	mkdir -p $(BUILD)/column-source
+	signoff sim $(CONFIG) settle --corner tt,ss_cold --samples 0 --at rsrc=$(COLUMN_R) --at cline=$(COLUMN_C) \
+		-j $(JOBS) --out $(BUILD)/column-source/sim > $(BUILD)/column-source/sim.log 2>&1; \
+	echo "signoff sim exited with $$?"; \
+	$(TCLSH) tools/column_source.tcl $(BUILD)/column-source/sim/spec 160 | tee $(BUILD)/column-source/table.txt; \
+	test $${PIPESTATUS[0]} -eq 0
 
 # Datasheet plots: settling, gain error, DAC transfer at typical, and the
 # offsets of the mismatch run that make mismatch left

@@ -31,6 +31,7 @@ rc0 code0 vss 1k
 btrack track 0 v={amp}*v(vdd)
 btrackb track_b 0 v={1-amp}*v(vdd)
 xadc outp outn track track_b vdd vss adc_sample
+xwires outp outn vss leaf_wires
 
 * Amplifier from its leaves. tcl/loop_bench.tcl copies the core as
 * pga_core_loop, with the CMFB's sense gates and feed-forward capacitors

@@ -27,6 +27,7 @@ rreset out_reset vss 1k
 rtrack track vdd 1k
 rtrackb track_b vss 1k
 xadc outp outn track track_b vdd vss adc_sample
+xwires outp outn vss leaf_wires
 
 * Differential input from one source: inn mirrors inp about vcm
 vin inp_s 0 dc {vcm} ac 1

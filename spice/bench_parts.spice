@@ -14,3 +14,11 @@ xswnp outn track_b capn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 mult=1 m
 xcp capp vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 xcn capn vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 .ends adc_sample
+
+* Estimated wires between the drawn leaves, until the macro is extracted.
+* Each output runs from the core's edge to Cf, S_fo and S_or in pga_sc and
+* on to the comparator, about 80 um of metal at 0.12 fF/um.
+.subckt leaf_wires outp outn vss
+cwirep outp vss 10f
+cwiren outn vss 10f
+.ends leaf_wires

@@ -26,6 +26,7 @@ rreset out_reset vss 1k
 vtrack track 0 PULSE(0 {vdd} 203n 1n 1n 195n {tper})
 vtrackb track_b 0 PULSE({vdd} 0 203n 1n 1n 195n {tper})
 xadc outp outn track track_b vdd vss adc_sample
+xwires outp outn vss leaf_wires
 
 xpga vdd vss inp inn outp outn vcm clk pd g1 g0
 + code4 code3 code2 code1 code0 search trim_mode out_reset decision pga

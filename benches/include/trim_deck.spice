@@ -28,6 +28,7 @@ rinn innsrc inn 1k
 vtrack track 0 PULSE(0 {vdd} 203n 1n 1n 195n 400n)
 vtrackb track_b 0 PULSE({vdd} 0 203n 1n 1n 195n 400n)
 xadc outp outn track track_b vdd vss adc_sample
+xwires outp outn vss leaf_wires
 
 * Logic inputs into d_cosim
 * One threshold, so that an edge never passes through an unknown level, which
