@@ -29,13 +29,14 @@ rinn innsrc inn 1k
 .control
 set num_threads=1
 save v(outp) v(outn)
-* KLU factors these matrices in a third of the time of the default solver
-option klu
 let worst = 0
 let wake_gain_err_pct = -1
 foreach release 605n 655n 705n 755n 805n 855n 905n 955n
   alterparam tpd = $release
   reset
+  * KLU factors these matrices in a third of the time of the default
+  * solver; reset puts the default back, so it is chosen after each reset
+  option klu
   tran 2n 5.22u 0 5n
   let vd = v(outp) - v(outn)
 
