@@ -229,9 +229,9 @@ Comparison with the earlier netlist
 -----------------------------------
 
 The logic is now kit cells, so the whole cell cannot match the transistor-level
-netlist it replaces. A comparison script (tools/compare_sc.tcl, in git up to
-revision 32337e5, removed since because group D and the RC delays have no
-counterpart in the old netlist) took the schematic of the
+netlist it replaces. A comparison script (tools/compare_sc.tcl, which revision 119a350
+removed because group D and the RC delays have no counterpart in the old
+netlist) took the schematic of the
 revision before cells/pga_sc.tcl was removed from git (or a revision you name),
 netlists both schematics for LVS, drops every standard-Vt transistor
 (nfet_01v8, pfet_01v8) from the old netlist and every sky130_fd_sc_hd cell from
