@@ -3,7 +3,8 @@
 nookgain is a fully differential switched-capacitor programmable-gain
 amplifier for the column readout of a CMOS image sensor, on SKY130. It
 amplifies the change of its input between the two halves of a clock period
-(correlated double sampling) by 1, 2 or 4 at 2.5 MS/s and drives the 1 pF
+(correlated double sampling) by 1, 2 or 4 at 2.5 MS/s, and by 8 beyond the
+specification, and drives the 1 pF
 sampling capacitors of an ADC. It powers down during line blanking, and its
 offset is trimmed in production by a 5-bit current DAC in its folded-cascode
 OTA, which an on-chip binary search sets.
@@ -18,7 +19,7 @@ OTA, which an on-chip binary search sets.
 | vcm | analog in | 0.8 V common-mode reference from the chip; draws under 1 uA |
 | clk | digital in | 2.5 MHz sampling clock, 50% duty cycle; high = amplify (p2) |
 | pd | digital in | power-down, high = off |
-| g[1:0] | digital in | gain: 00 = 1, 01 = 2, 10 = 4; 11 acts as 10 |
+| g[1:0] | digital in | gain: 00 = 1, 01 = 2, 10 = 4, 11 = 8 |
 | rst_n | digital in | asynchronous reset of the trim logic, active low; the code goes to 10000 |
 | trim | digital in | a rising edge starts the offset search |
 | code_in[4:0], code_load | digital in | a stored code, loaded at a rising clk edge while code_load is high and no search runs |
@@ -33,9 +34,9 @@ outputs while clk is high and sample at the falling edge of clk.
 | mode | set by | what happens |
 |---|---|---|
 | amplify | pd low, no search | clk low (p1): the summing nodes and the feedback capacitors sit on vcm and the outputs are shorted. clk high (p2): the loop closes and the outputs settle to G times the input change since clk rose. |
-| gain change | g[1:0] | the new gain is retimed at the falling edge of clk and applies from the next p2; the sample in which g changes keeps the old gain |
+| gain change | g[1:0] | the new gain is retimed at the rise of p1e, after the non-overlap that follows the falling edge of clk, and applies from the next p2; the sample in which g changes keeps the old gain. While pd or trim is active the gain register follows g, so the first sample after wake has the gain set during power-down |
 | power-down | pd high | the bias and the OTA are off, the switches hold their p1 state, and the trim code is kept; the bias restarts within 0.17 us of pd falling, and the output is held within 0.1% at most 0.79 us after it (wake-up limit 1.5 us) |
-| trim | rising edge on trim | the inputs are held on vcm, the feedback is opened, and the logic searches the code over 15 clock periods (see below); the outputs carry no valid sample |
+| trim | rising edge on trim | the inputs are held on vcm, the feedback is opened, and the logic searches the code over 10 clock periods after 3 of synchronisation (see below); the outputs carry no valid sample |
 
 ## Results
 
@@ -204,7 +205,7 @@ a search at the third rising edge after the release.
 
 ### Checks after trim
 
-- done is high within 20 clock periods of the trim edge.
+- done is high within 15 clock periods of the trim edge.
 - code[4:0] is neither 00000 nor 11111. A code at either end means the
   untrimmed offset may lie beyond the DAC's reach (at least 12 mV at the OTA
   input), so reject the part.
