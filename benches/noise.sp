@@ -1,6 +1,11 @@
 noise: .noise of the p2 network at gains 4 and 8 plus kT/C of the summing nodes, input-referred estimate
 .include spice/bench_parts.spice
 
+* The gain register's latches, held open by the bench, leave nodes that only
+* leakage ties; with the default gmin the operating point of the gain-8
+* .noise failed at ff_hot. gmin is a numerical conductance and adds no noise.
+.option gmin=1e-10
+
 * Supply and references
 vss vss 0 0
 vsup vsup 0 {vdd}
