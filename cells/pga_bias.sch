@@ -281,7 +281,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1180 -300 0 0 {name=M8 L=0.5 W=2 nf=1 mult=3 mode
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -200 0 0 {name=R8 W=0.35 L=16.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -100 0 0 {name=R9 W=0.35 L=16.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1430 -40 0 0 {name=M9 L=2 W=4 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1430 -200 0 0 {name=M10 L=1 W=4 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1430 -200 0 0 {name=M10 L=1 W=8 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1450 -520 0 0 {name=R10 W=0.35 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1450 -420 0 0 {name=R11 W=0.35 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1450 -320 0 0 {name=R12 W=0.35 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}

@@ -161,7 +161,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 720 0 0 1 {name=RB1 W=0.35 L=12 model=res_
 C {sky130_fd_pr/res_high_po_0p35.sym} 240 0 0 1 {name=RB2 W=0.35 L=12 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 500 160 0 1 {name=MTB L=2 W=4 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -420 0 0 {name=MD L=1 W=1 nf=1 mult=10 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -20 -300 0 0 {name=MDC L=1 W=4 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -20 -300 0 0 {name=MDC L=1 W=8 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -820 -190 0 0 {name=CFP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -190 0 1 {name=CFN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 220 -420 0 1 {name=MPD L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

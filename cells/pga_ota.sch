@@ -131,9 +131,9 @@ C {lab_pin.sym} 600 -400 0 1 {name=l2 sig_type=std_logic lab=vbp}
 C {sky130_fd_pr/pfet_01v8.sym} -580 -400 0 0 {name=MFN L=1 W=1 nf=1 mult=24 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 130 -400 0 0 {name=MCMP L=1 W=1 nf=1 mult=55 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -130 -400 0 1 {name=MCMN L=1 W=1 nf=1 mult=55 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 580 -240 0 1 {name=MCPP L=1 W=4 nf=1 mult=42 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 580 -240 0 1 {name=MCPP L=1 W=8 nf=1 mult=42 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 -240 0 1 {name=l3 sig_type=std_logic lab=vbpc}
-C {sky130_fd_pr/pfet_01v8.sym} -580 -240 0 0 {name=MCPN L=1 W=4 nf=1 mult=42 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -580 -240 0 0 {name=MCPN L=1 W=8 nf=1 mult=42 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 580 -80 0 1 {name=MCNP L=0.5 W=2 nf=1 mult=42 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 -80 0 1 {name=l4 sig_type=std_logic lab=vbnc}
 C {sky130_fd_pr/nfet_01v8.sym} -580 -80 0 0 {name=MCNN L=0.5 W=2 nf=1 mult=42 model=nfet_01v8 spiceprefix=X}

@@ -5,7 +5,7 @@ set unit_l 2
 set unit_w 4
 set mirror_w 1
 set mirror_l 1
-set cascode_w 4
+set cascode_w 8
 set switch_l 0.5
 set chain_w 0.42
 set chain_l 20

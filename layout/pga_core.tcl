@@ -8,7 +8,7 @@ set tail_w 4
 set tail_l 2
 set ncas_w 2
 set ncas_l 0.5
-set pcas_w 4
+set pcas_w 8
 set pcas_l 1
 set source_w 1
 set source_l 1
