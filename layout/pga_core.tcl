@@ -536,7 +536,7 @@ set y [group p vss $first 0.6]
 # PMOS cascodes and folding sources
 set y [begin $y]
 foreach odd {0 1} {
-    set y [row pfet_01v8 $pcas_w $pcas_l $y [pair_row [abba 14 $odd] 3 {vbpc outn fold_n} {vbpc outp fold_p} vdd]]
+    set y [row pfet_01v8 $pcas_w $pcas_l $y [pair_row [abba 21 $odd] 2 {vbpc outn fold_n} {vbpc outp fold_p} vdd]]
 }
 foreach odd {0 1} {
     set y [row pfet_01v8 $source_w $source_l $y [pair_row [abba 8 $odd] 3 {vbp fold_n vdd} {vbp fold_p vdd} vdd]]
