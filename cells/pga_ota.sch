@@ -14,9 +14,10 @@ times the CMFB diode;
 L 1 trades matching
 against the vcmfb pole} -140 -360 0 0 0.2 0.2 {}
 T {same as MCMN} 140 -360 0 1 0.2 0.2 {}
-T {PMOS cascode I0, wide for a
-low Vdsat at the top of the
-swing} -440 -270 0 0 0.2 0.2 {}
+T {PMOS cascode I0, W 8 for a
+low Vdsat, so that it keeps
+its gain at the top of the
+swing at 1.62 V} -440 -270 0 0 0.2 0.2 {}
 T {same as MCPN} 440 -270 0 1 0.2 0.2 {}
 T {NMOS cascode I0} -440 -110 0 0 0.2 0.2 {}
 T {same as MCNN} 440 -110 0 1 0.2 0.2 {}

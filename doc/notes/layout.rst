@@ -29,8 +29,10 @@ pga_core
 
 .. image:: ../pga_core_layout.png
 
-The core is 148 um wide and 313 um tall (46,388 um2 as signoff measures it
-on 239b3d3).
+The core is 148 um wide and 325 um tall (48,164 um2 as signoff measures it
+on fafade6). The PMOS cascodes of W = 8 um made their two rows and the CMFB
+diode's row 4 um taller each than the W = 4 um cascodes of 239b3d3, which
+gave 313 um and 46,388 um2.
 
 Floorplan
 ~~~~~~~~~
@@ -93,8 +95,18 @@ finger, tied to vss on all terminals, ends each row::
     row 2   d B A A B B A A B B A A B B A d
     row 1   d A B B A A B B A A B B A A B d
 
-The NMOS cascodes and the PMOS cascodes use the same pattern in segments of
-three. The sinks use four rows of seven segments (ABBAABB, then its
+The NMOS cascodes use the same pattern in segments of three. The PMOS
+cascodes (W = 8 um) use it in 21 segments of two fingers a row, each with
+its drain (the output) between the two fingers and its sources (the folding
+node) at the ends, which takes about a sixth of the junction capacitance
+off each output. With an odd count a row, side A has 11 segments in the
+first row and 10 in the second, so the horizontal centroids meet and the
+vertical ones lie 0.6 um apart (a 21st of the 12.8 um row pitch)::
+
+    PCAS row 2   d B A A B B A A B B A A B B A A B B A A B B d
+    PCAS row 1   d A B B A A B B A A B B A A B B A A B B A A d
+
+The sinks use four rows of seven segments (ABBAABB, then its
 complement, twice). The fixed folding sources are two rows of eight
 three-finger segments, and the common-mode folding sources two rows of
 eleven five-finger segments, with 55 fingers a side::
@@ -148,7 +160,7 @@ keeps the schematic's net names and turns a name inside a sub-cell
 Checks
 ~~~~~~
 
-``signoff run signoff/core.toml -j 2`` on revision 239b3d3 (all three
+``signoff run signoff/core.toml -j 2`` on revision fafade6 (all three
 corners, no mismatch samples) passes DRC (the kit's KLayout deck and Magic's
 full rules), LVS and the C-only extraction of the drawn core and of the
 drawn bias generator, which the trimdac bench holds, and it accepts the
@@ -210,7 +222,8 @@ Worse side         0.0000           16.758
 
 The figures above are from signoff's own extraction. After the cascode and
 feed-forward changes, the same hand check on the project's extraction gave
-17.498 fF (xp to outn) and 17.401 fF (xn to outp). In the run of .ci/run
+17.498 fF (xp to outn) and 17.401 fF (xn to outp), and on fafade6, with
+the taller PMOS rows, 18.608 and 18.512 fF. In the run of .ci/run
 on 87c8093 the clean core read 0 fF on the project's extraction at every
 corner, and the fault check of ``signoff run`` passed, so the faulted core
 failed summing_coupling.
@@ -290,8 +303,9 @@ pga_bias
 
 .. image:: ../pga_bias_layout.png
 
-``layout/pga_bias.tcl`` draws the bias generator, 64.6 um wide and 127.1 um
-tall (8,215 um2 as signoff measures it).
+``layout/pga_bias.tcl`` draws the bias generator, 64.6 um wide and 131.1 um
+tall (8,473 um2 as signoff measures it on ccafb21, where the vbpc diode M10
+went from W = 4 um to W = 8 um with the core's PMOS cascodes).
 
 Floorplan
 ~~~~~~~~~
@@ -359,11 +373,11 @@ beside them and the vbpc string around it::
 Checks
 ~~~~~~
 
-``signoff run signoff/pga_bias.toml`` on revision 239b3d3 passes DRC (the
+``signoff run signoff/pga_bias.toml`` on revision ccafb21 passes DRC (the
 kit's KLayout deck and Magic's full rules, no violation), LVS (37 devices
 and 7 ports match, after parallel fingers and the parallel R1 to R7 are
-merged and the shorted dummies dropped), the C-only extraction (713.7 fF of
-wiring) and its one row, and it ends::
+merged and the shorted dummies dropped), the C-only extraction (737.6 fF of
+wiring, 713.7 fF on 239b3d3) and its one row, and it ends::
 
     SIGNOFF PASS pga_bias: 5 passed; not applicable: lef, rebuilt, goals, faults
 
@@ -373,7 +387,11 @@ us of the end of a 20 us supply ramp at every corner. The bench loads each
 bias line with the drawn core's own devices on it (178 NMOS units W 4 L 2 on
 vbn, 84 W 2 L 0.5 on vbnc, 48 PMOS units W 1 L 1 on vbp and 94 W 4 L 1 on
 vbpc) and with the core's extracted wiring on that line (294, 45, 39 and 109
-fF, from build/layout/pga_core.sim.spice on 239b3d3, taken to vss).
+fF, from build/layout/pga_core.sim.spice on 239b3d3, taken to vss). The
+core of fafade6 has PMOS cascodes and a CMFB cascode of W = 8 um, and 153 fF
+of wiring on vbpc. A scratch copy of the deck with 94 devices of W 8 L 1 and
+151 fF on vbpc (the wiring of ccafb21) still gave 0 us at tt, ss_cold and
+ff_hot, with the same running currents.
 
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

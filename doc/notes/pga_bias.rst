@@ -24,6 +24,15 @@ vbnc are clamped to vss and vbp and vbpc to vdd, which cuts every branch, and M1
 opens the chain. The chain stays on behind M15, so its stored charge lifts the
 start node as soon as pd falls. The cell contains no LVT device.
 
+M10, the vbpc diode, is three of the core's PMOS cascode units, which are
+W = 8 um, L = 1 um since they were widened for gain at the top of the swing
+at 1.62 V (see the pga_core notes, Open-loop gain). M9 and R10 to R12 did not
+change. The vbpc line now carries about twice the gate capacitance, and after
+pd falls at ss_cold it settles to within 1% in 0.67 us instead of 0.37 us
+(scratch transient of core and bias from their schematics, on ccafb21 and
+05d26c4). The wake bench gives the same figure as before (0.843 us at
+ss_cold), because its worst release needs an extra clock period either way.
+
 Figures
 -------
 
