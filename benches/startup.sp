@@ -26,11 +26,11 @@ vdp vdd_core dp_load 0.35
 xload_p dp_load vbp vdd_core vdd_core sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=48 m=48
 vspc vdd_core spc_load 0.3
 vdpc dpc_load 0 PWL(0 {0.8*(1-ramp)} 20u 0.8)
-xload_pc dpc_load vbpc spc_load vdd_core sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=94 m=94
+xload_pc dpc_load vbpc spc_load vdd_core sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=94 m=94
 cwire_n vbn vss 294f
 cwire_nc vbnc vss 45f
 cwire_p vbp vss 39f
-cwire_pc vbpc vss 109f
+cwire_pc vbpc vss 153f
 
 * Reference current, one PMOS unit copy of vbp into 0.6 V
 vprobe probe 0 PWL(0 {0.6*(1-ramp)} 20u 0.6)

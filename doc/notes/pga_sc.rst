@@ -353,10 +353,13 @@ At ss_cold the gain error at gain 8 is 0.997%, of which about 0.52% is 1/(A
 beta) (the gain-4 figure there, 0.306%, times 1.7) and the rest is linear
 settling not yet complete at the sampling edge. The settling row at gain 8
 (full settling to 0.1%) is missed there, at 251.8 ns against 200 ns, as the
-plan expected. At ff, 1.62 V and 85 C the gain error is 1.204%, almost all
+plan expected. At ff, 1.62 V and 85 C the gain error was 1.204%, almost all
 1/(A beta): 0.739% at gain 4 times the noise gain of gain 8 over that of gain
-4. That crossing needs about 25% more A0 in the core, so the row stands in
-signoff/pending. The linearity holds at every corner, read at the same edge.
+4. The PMOS cascodes of the core were then widened so that they keep their
+gain at the top of the swing (pga_core notes), and the same run on fafade6
+gave 0.895% there, 0.919% at ss_cold and 0.504% at tt. The linearity holds at
+every corner, read at the same edge. The README gives the figures of the
+last CI run.
 
 The gain-change figure compares the sample in whose p2 g changes, and the
 next one, with a line through the samples of the same gain away from any
