@@ -70,7 +70,17 @@ proc column::largest {runs corner limit} {
 proc column::report {spec limit} {
     set runs [runs $spec]
     puts [format "%-10s %-6s %-6s %s" corner rsrc cline "settle_ns"]
-    foreach entry [lsort -index 0 $runs] {
+    set ordered [lsort -command {apply {{a b} {
+        foreach index {0 1 2} {
+            set x [lindex $a $index]
+            set y [lindex $b $index]
+            if {$index > 0} { set x [column::value $x]; set y [column::value $y] }
+            if {$x < $y} { return -1 }
+            if {$x > $y} { return 1 }
+        }
+        return 0
+    }}} $runs]
+    foreach entry $ordered {
         lassign $entry corner rsrc cline figure reason
         set shown [expr {$figure ne "" ? $figure : "none: $reason"}]
         puts [format "%-10s %-6s %-6s %s" $corner $rsrc $cline $shown]
