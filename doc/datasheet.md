@@ -91,6 +91,37 @@ The trim logic was judged in the same run:
 | worst setup slack at ss_n40C_1v60 and ff_n40C_1v95, 5% derate (ns) | at least 0 | 188.34 | OpenROAD |
 | worst hold slack, the same corners (ns) | at least 0 | 0.178 | OpenROAD |
 
+## Settling from a column source
+
+The settling row holds with each input driven through 1 kOhm and no line
+capacitance. In a sensor the column line is a source follower's output
+resistance with a picofarad or more of line on each input, and the input
+capacitors (1 pF a side at gain 4) charge through it. The table gives the
+settling time at gain 4 (the settle bench, the same steps and samples as the
+row) for each source resistance and line capacitance a side, from `make
+column-source` on 8e8ec73 (extracted core, bias and comparator). "Not
+settled" means that a step or a sample at 2.5 MS/s was still moving when
+its phase ended.
+
+| source | line a side | tt (ns) | ss_cold (ns) |
+|---|---|---|---|
+| 1 kOhm | 0 | 111.7 | 155.2 |
+| 1 kOhm | 1 pF | 112.7 | 156.1 |
+| 1 kOhm | 2 pF | 113.9 | 157.0 |
+| 2 kOhm | 0 | 117.7 | 161.6 |
+| 2 kOhm | 1 pF | 120.7 | 164.0 |
+| 2 kOhm | 2 pF | 124.5 | 166.7 |
+| 5 kOhm | 0 | 136.8 | 181.8 |
+| 5 kOhm | 1 pF | 151.6 | 193.5 |
+| 5 kOhm | 2 pF | 172.6 | not settled |
+| 10 kOhm | 0 | 171.2 | not settled |
+| 10 kOhm | 1 pF | not settled | not settled |
+| 10 kOhm | 2 pF | not settled | not settled |
+
+Only 1 kOhm keeps the 160 ns limit at ss_cold, with up to 2 pF of line. At
+tt 5 kOhm with up to 1 pF holds it. A column source of a few kOhm therefore
+needs a buffer between the line and the amplifier at 2.5 MS/s.
+
 ## Curves
 
 tools/plots.tcl made these plots from the run folders of the CI run on
