@@ -56,6 +56,35 @@ waited on each other forever. The deck now names the compiled logic by its
 bare file name and ngspice runs in the run folder. The bench fails on vvp's
 message if it appears.
 
+KLU after a reset. The wake bench runs one transient for each release of pd,
+with alterparam and reset between them. With ``option klu`` set once before
+the loop, a release took 34 s at tt and spent as much time factoring as the
+trim bench's transient did with KLU on: reset puts the default solver back.
+The option now follows each reset, and a release takes 22 s (scratch run of
+the wake deck with one release, ngspice's rusage, on 05d26c4's circuit).
+
+Operating point of the gain-8 noise run. The noise bench holds the gain
+register's latches open through 1 kOhm on their retime net, so that the
+operating point picks the groups of the gain under test. Once gain 8, the RC
+delays and the extracted leaves were merged, the operating point of the
+gain-8 .noise failed at ff_hot ("Transient op failed, timestep too small",
+singular matrix at the latches' inner nodes), although the ``op`` just before
+it had converged. A 100 or 10 Ohm pull moved the failure elsewhere. With
+gmin at 1e-10 every operating point of the bench converges at the three
+corners, and the figures moved by under 0.01 uV (gain 4: 167.896 against
+167.89 at tt, 191.616 against 191.611 at ff_hot).
+
+Trim DAC reach under mismatch. The project row that holds the DAC's reach
+each way in every mismatch sample (at least 12 mV) missed in one sample once
+the bias generator was simulated from its extraction: 11.79 mV in ss_cold
+sample 5 on 05d26c4, and 11.94 mV in ss_cold sample 9 after the wider
+cascodes, against 12.03 mV at worst before. The random draws follow the order
+of the devices in the netlists, and the drawn leaves changed that order, so
+the samples are other draws of the same spread rather than a worse circuit:
+the nominal reach stayed at 12.20 mV. Each side of the transfer spans at most
+15.5 steps of at most 0.8 mV, so the row has about 2% of room for the carry
+error at mid-scale. The row stands in signoff/pending.
+
 Bench repairs
 -------------
 

@@ -35,51 +35,65 @@ outputs while clk is high and sample at the falling edge of clk.
 |---|---|---|
 | amplify | pd low, no search | clk low (p1): the summing nodes and the feedback capacitors sit on vcm and the outputs are shorted. clk high (p2): the loop closes and the outputs settle to G times the input change since clk rose. |
 | gain change | g[1:0] | the new gain is retimed at the rise of p1e, after the non-overlap that follows the falling edge of clk, and applies from the next p2; the sample in which g changes keeps the old gain. While pd or trim is active the gain register follows g, so the first sample after wake has the gain set during power-down |
-| power-down | pd high | the bias and the OTA are off, the switches hold their p1 state, and the trim code is kept; the bias restarts within 0.17 us of pd falling, and the output is held within 0.1% at most 0.79 us after it (wake-up limit 1.5 us) |
+| power-down | pd high | the bias and the OTA are off, the switches hold their p1 state, and the trim code is kept; the OTA is biased again within 0.29 us of pd falling, and the output is held within 0.1% at most 0.84 us after it (wake-up limit 1.5 us) |
 | trim | rising edge on trim | the inputs are held on vcm, the feedback is opened, and the logic searches the code over 10 clock periods after 3 of synchronisation (see below); the outputs carry no valid sample |
 
 ## Results
 
 Every figure below comes from `signoff run signoff/nookgain.toml` in the CI
-run of .ci/run on revision 62a07fd, on the whole amplifier at three corners:
-tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff,
-1.98 V, 85 C, res and cap low). The source column says what was simulated.
-"Extracted" is the core (OTA, common-mode feedback, trim DAC) from its drawn
-layout with C-only parasitics, and the bias generator, switched-capacitor
-network, comparator and the trim logic's kit cells from their schematics.
-"Schematic" marks a row that signoff holds as met on the schematic because
-its bench holds a cell that is not laid out.
+run of .ci/run on revision 1a5c54b, on the whole amplifier at three corners:
+tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot
+(ff, 1.98 V, 85 C, res and cap low). The source column says what was
+simulated. "Extracted" is the core (OTA, common-mode feedback, trim DAC), the
+bias generator and the comparator from their drawn layouts with C-only
+parasitics, and the switched-capacitor network and the trim logic's kit cells
+from their schematics, with estimated wire loads. "Schematic" marks a row
+that signoff holds as met on the schematic because its bench holds a cell
+that is not laid out.
 
 | parameter | condition | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
-| settling at gain 4 (ns) | 1 V differential step to 0.1%, 1 pF load | at most 160 | 110.3 | 153.3 | 84.0 | extracted |
-| gain error at gain 4 (%) | 2.5 MS/s, +-0.4 V out | within 1 | 0.274 | 0.298 | 0.292 | extracted |
-| worst gain error, gains 1, 2, 4 (%) | 2.5 MS/s, full scale | within 1 | 0.279 | 0.306 | 0.306 | extracted |
-| offset after trim (mV) | input-referred, gain 4, worst of 10 mismatch samples | at most 1.0 | 0.40 | 0.42 | 0.50 | extracted |
-| offset before trim (mV) | the same samples, code 10000 | reported | 7.90 | 8.81 | 7.43 | extracted |
-| offset with the code trimmed at tt (mV) | worst of 10 samples | at most 1.5 (stretch) | 0.40 | 1.03 | 0.70 | extracted |
+| settling at gain 4 (ns) | 1 V differential step to 0.1%, 1 pF load, each input driven through 1 kOhm with no line capacitance | at most 160 | 111.7 | 155.2 | 85.4 | extracted |
+| gain error at gain 4 (%) | 2.5 MS/s, +-0.4 V out | within 1 | 0.257 | 0.280 | 0.273 | extracted |
+| worst gain error, gains 1, 2, 4 (%) | 2.5 MS/s, full scale | within 1 | 0.261 | 0.285 | 0.286 | extracted |
+| offset after trim (mV) | input-referred, gain 4, worst of 10 mismatch samples | at most 1.0 | 0.60 | 0.57 | 0.64 | extracted |
+| offset before trim (mV) | the same samples, code 10000 | reported | 7.00 | 7.02 | 7.05 | extracted |
+| offset with the code trimmed at tt (mV) | worst of 10 samples | at most 1.5 (stretch) | 0.60 | 0.68 | 0.96 | extracted |
 | trim DAC step (mV) | largest of 31, at the OTA input, nominal | at most 0.8 | 0.795 | 0.796 | 0.794 | extracted |
-| trim DAC reach (mV) | each way, at the OTA input, nominal | at least 12 | 12.22 | 12.20 | 12.24 | extracted |
-| trim reach beyond the untrimmed offset (mV) | least of 10 samples | at least 0 | 7.01 | 6.22 | 7.48 | extracted |
-| phase margin, differential loop (deg) | gain 1 | at least 55 | 96.1 | 96.3 | 96.7 | extracted |
-| phase margin, common-mode loop (deg) | worst of amplify, reset and trim | at least 45 | 63.2 | 66.2 | 59.5 | extracted |
-| wake-up (us) | pd falling to output held within 0.1% | at most 1.5 | 0.59 | 0.79 | 0.59 | extracted |
-| supply current (uA) | amplifying, 2.5 MS/s | at most 400 at tt | 356 | | | extracted |
+| trim DAC reach (mV) | each way, at the OTA input, nominal | at least 12 | 12.23 | 12.20 | 12.24 | extracted |
+| trim reach beyond the untrimmed offset (mV) | least of 10 samples | at least 0 | 7.69 | 7.52 | 7.79 | extracted |
+| phase margin, differential loop (deg) | gain 1 | at least 55 | 93.9 | 97.8 | 94.3 | extracted |
+| phase margin, common-mode loop (deg) | worst of amplify, reset and trim | at least 45 | 55.2 | 57.1 | 56.7 | extracted |
+| wake-up (us) | pd falling to output held within 0.1% | at most 1.5 | 0.59 | 0.84 | 0.59 | extracted |
+| supply current (uA) | amplifying, 2.5 MS/s | at most 400 at tt | 353 | | | extracted |
 | power-down current (uA) | digital inputs held | at most 1 at ff_hot | | | 0.39 | schematic |
-| bias start-up (us) | after a 20 us supply ramp | at most 1.5 | 0 | 0 | 0 | schematic |
-| input-referred noise (uVrms) | gain 4, estimate from .noise plus kT/C | at most 200 (stretch) | 168 | 147 | 190 | extracted |
-| model against transistors (mV) | settled output at gain 4, ten levels | at most 1 | 0.027 | 0.026 | 0.069 | model and extracted |
+| bias start-up (us) | after a 20 us supply ramp | at most 1.5 | 0 | 0 | 0 | extracted |
+| input-referred noise (uVrms) | gain 4, estimate from .noise plus kT/C | at most 200 (stretch) | 168 | 147 | 191 | extracted |
+| model against transistors (mV) | settled output at gain 4, ten levels | at most 1 | 0.020 | 0.019 | 0.065 | model and extracted |
 
-In the core's own configuration, signoff counts the DAC step as met on the
-schematic only, because its bench holds the bias generator, which is not
-drawn.
+Gain 8 (g = 11) goes beyond the specification. Its rows are the project's
+own, read where the ADC samples, at the falling edge of clk:
+
+| parameter | condition | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|---|
+| gain error at gain 8 (%) | full scale, at the sampling edge | within 1 | 0.506 | 0.929 | 0.473 | extracted |
+| the same at 1.62 V (%) | ff, 1.62 V, 85 C, res and cap low | within 1 | | | 0.895 | extracted |
+| linearity at gain 8 (% of 1 V) | five levels against their least-squares line | at most 0.1 | 0.008 | 0.035 | 0.007 | extracted |
+| settling at gain 8 (ns) | 1 V step from the clock edge to 0.1% | at most 200 (stretch) | 192.6 | 250.5 | 150.3 | extracted |
+| input-referred noise at gain 8 (uVrms) | estimate from .noise plus kT/C | at most 150 (stretch) | 95 | 84 | 108 | extracted |
+
+At ss_cold gain 8 has not settled fully when the ADC samples, and about
+half of its gain error there is that remaining settling, which is linear in
+the signal and so shows as gain error.
 
 The noise is an estimate from the .noise of the p2 network plus kT/C of the
 summing nodes, because ngspice has no periodic noise analysis.
 
-Under mismatch the largest trim DAC step exceeds 0.8 mV in every sample
-(0.809 to 0.981 mV), as a stretch row of the project records. The half-LSB
-search still keeps every trimmed offset under 1.0 mV.
+Under mismatch the largest trim DAC step exceeds 0.8 mV in 29 of 30 samples
+(0.800 to 0.913 mV), as a stretch row of the project records, and the reach
+of one side fell to 11.94 mV in one sample (ss_cold sample 9), while the
+reach beyond each sample's untrimmed offset stayed at 7.5 mV or more. The
+half-LSB search still keeps every trimmed offset under 1.0 mV.
 
 The trim logic was judged in the same run:
 
@@ -88,8 +102,8 @@ The trim logic was judged in the same run:
 | failed checks of its testbench around the model | 0 | 0 | Icarus, RTL and model |
 | outputs unknown after reset | 0 | 0 | Icarus, RTL and gate-level netlist |
 | routing and antenna violations after the stock flow | 0 | 0 | OpenROAD, sky130hd |
-| worst setup slack at ss_n40C_1v60 and ff_n40C_1v95, 5% derate (ns) | at least 0 | 188.34 | OpenROAD |
-| worst hold slack, the same corners (ns) | at least 0 | 0.178 | OpenROAD |
+| worst setup slack at ss_n40C_1v60 and ff_n40C_1v95, 5% derate (ns) | at least 0 | 188.37 | OpenROAD |
+| worst hold slack, the same corners (ns) | at least 0 | 0.162 | OpenROAD |
 
 ## Settling from a column source
 
@@ -124,10 +138,12 @@ needs a buffer between the line and the amplifier at 2.5 MS/s.
 
 ## Curves
 
-tools/plots.tcl made these plots from the run folders of the CI run on
-62a07fd: the settle, trimdac and model benches at tt and the trim bench's ten
-mismatch samples at each corner, all on the amplifier with its core extracted
-from the layout. `make plots` makes them again from runs of your own.
+tools/plots.tcl made these plots with `make plots` on 14df68d: the settle,
+trimdac and model benches at tt from that run, and the trim bench's ten
+mismatch samples at each corner from the CI run on 1a5c54b (the same
+circuit), all on the amplifier with its core, bias generator and comparator
+extracted from their layouts. `make plots` makes them again from runs of
+your own.
 
 ![Settling at gain 4](plots/settling_g4.png)
 
@@ -154,7 +170,20 @@ Offset that the trim DAC adds at the OTA input against the code, at tt
 ![Layout of the core](pga_core_layout.png)
 
 The drawn core: folded-cascode OTA with its common-centroid input pair and
-folding sources, the split-pair common-mode feedback and the trim DAC.
+folding sources, the split-pair common-mode feedback and the trim DAC
+(48,164 um2).
+
+![Layout of the bias generator](pga_bias_layout.png)
+
+The drawn bias generator: the beta multiplier's pair and mirrors
+interdigitated with dummies, its res_high_po resistors in one array with
+dummy ends, and the start-up beside the reference (8,473 um2).
+
+![Layout of the comparator](pga_comp_layout.png)
+
+The drawn comparator: the input pair and both cross-coupled pairs
+common-centroid, with dummies, and the decision wire clear of the inputs
+(3,686 um2).
 
 
 ## Real-number model
@@ -168,18 +197,21 @@ Verilog (`iverilog -g2012`) only.
 
 | parameter | meaning | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| gain_error | relative gain error, the same at gains 1, 2 and 4 | -2.739e-3 | -2.978e-3 | -2.921e-3 |
-| tau_ns | closed-loop time constant in p2 (ns) | 13.65 | 18.62 | 10.42 |
-| slew_v_ns | slew limit of the output difference (V/ns) | 0.0397 | 0.0299 | 0.0566 |
-| noise_gain | output offset over OTA input offset | 5.820 | 5.725 | 5.941 |
+| gain_error | relative gain error at gains 1, 2 and 4 | -2.566e-3 | -2.800e-3 | -2.727e-3 |
+| tau_ns | closed-loop time constant in p2 at gains 1, 2 and 4 (ns) | 13.70 | 18.69 | 10.47 |
+| slew_v_ns | slew limit of the output difference (V/ns) | 0.0376 | 0.0266 | 0.0538 |
+| noise_gain | output offset over OTA input offset at gains 1, 2 and 4 | 5.822 | 5.728 | 5.943 |
 | offset | OTA input offset at code 10000 (V), nominal sample | -0.391e-3 | -0.389e-3 | -0.393e-3 |
 | lsb | OTA input offset per code step (V) | -0.787e-3 | -0.786e-3 | -0.788e-3 |
 | search_step | OTA input offset of the search cell (V) | 0.392e-3 | 0.391e-3 | 0.393e-3 |
-| output_cm | output common mode off vcm (V) | -9.5e-3 | -17.3e-3 | -1.6e-3 |
-| ready_ns | from pd falling to a biased OTA (ns) | 136 | 167 | 133 |
+| output_cm | output common mode off vcm (V) | -10.3e-3 | -17.7e-3 | -3.9e-3 |
+| ready_ns | from pd falling to a biased OTA (ns) | 203 | 287 | 173 |
 
-The columns come from the model bench in the CI run on 62a07fd, which
-measured them on the amplifier with the extracted core. `offset` there is that
+The columns come from the model bench in the CI run on 1a5c54b, which
+measured them on the amplifier with the extracted core, bias generator and
+comparator. At gain 8 the model scales the gain error and the time constant
+by the ratio of the noise gains, (noise_gain + 4) / noise_gain, because group
+D adds four units to the input side. `offset` there is that
 of the nominal sample, whose OTA has no mismatch. Set your own untrimmed offset
 with the model's `set_offset` task, or with an `offset` line in the file.
 
