@@ -2,7 +2,7 @@ loop: loop gain by injection, differential at gain 1 in amplify, common mode in 
 .include spice/bench_parts.spice
 
 * States: amp = 1 amplify (clk high, ADC on), 0 otherwise; trim = 1 trim mode
-.param amp=1 trim=0 ad=0.5 acm=0 icm=0
+.param amp=1 trim=0 ad=0.5 idi=0 acm=0 icm=0
 
 * Supply and references
 vss vss 0 0
@@ -42,12 +42,16 @@ xsc vdd vss inp inn vcm clk pd g1 g0 trim_mode out_reset xp_sc xn_sc outp outn p
 xcore vdd vss xp_ota xn_ota outp outn vcm pd vbn vbnc vbp vbpc
 + code4 code3 code2 code1 code0 search outp_s outn_s pga_core_loop
 
-* Differential break at the OTA inputs. Common-mode break at the CMFB's
-* sense gates, with a voltage and a current injection, because the sense
-* side (feed-forward capacitors and gates) is not light against the
-* outputs when the ADC is off.
+* Differential break at the OTA inputs, common-mode break at the CMFB's
+* sense gates, each with a voltage and a current injection, because neither
+* load side is light against its driving side: the input pair's gates
+* against the capacitor network on the summing nodes, and the sense side
+* (feed-forward capacitors and gates) against the outputs when the ADC is
+* off.
 vbrkp xp_sc xp_ota dc 0 ac {ad}
 vbrkn xn_sc xn_ota dc 0 ac {-ad}
+idp 0 xp_ota dc 0 ac {idi}
+idn 0 xn_ota dc 0 ac {-idi}
 vcsp outp outp_s dc 0 ac {acm}
 vcsn outn outn_s dc 0 ac {acm}
 icsp 0 outp_s dc 0 ac {icm}
@@ -65,11 +69,14 @@ rdcn ldcn_mid xn_ota {rdc}
 set num_threads=1
 
 
-* Differential loop, amplify
+* Differential loop, amplify: voltage injection, then current injection,
+* combined by Middlebrook's double-injection formula
 alterparam amp=1
 alterparam trim=0
 alterparam ad=0.5
+alterparam idi=0
 alterparam acm=0
+alterparam icm=0
 alterparam rdc=1
 reset
 op
@@ -77,14 +84,42 @@ let op_cm = (v(outp) + v(outn)) / 2
 let op_diff = 1000 * (v(outp) - v(outn))
 echo "op_amplify_cm_v = $&op_cm"
 echo "op_amplify_diff_mv = $&op_diff"
+
+* Voltage injection alone
 ac dec 40 10k 3g
+set diff_voltage_plot = $curplot
 let td = -(v(xp_sc) - v(xn_sc)) / (v(xp_ota) - v(xn_ota))
 let td_db = vdb(td)
 let td_ph = cph(td)
-meas ac ugf_diff when td_db=0 fall=1
-meas ac ph_diff find td_ph when td_db=0 fall=1
-let pm_diff_deg = 180 + ph_diff * 180 / pi
-let ugf_diff_mhz = ugf_diff / 1e6
+meas ac ugf_diff_v when td_db=0 fall=1
+meas ac ph_diff_v find td_ph when td_db=0 fall=1
+let pm_diff_v_deg = 180 + ph_diff_v * 180 / pi
+let ugf_diff_v_mhz = ugf_diff_v / 1e6
+echo "ugf_diff_v_mhz = $&ugf_diff_v_mhz"
+echo "pm_diff_v_deg = $&pm_diff_v_deg"
+setplot const
+
+* Current injection, the voltage sources left as ammeters: 1 A into each
+* OTA input, in opposite phase
+alterparam ad=0
+alterparam idi=1
+reset
+ac dec 40 10k 3g
+* Current from the summing nodes into the break over the current on into
+* the OTA inputs, differential
+let tdi = -(i(vbrkp) - i(vbrkn)) / (i(vbrkp) - i(vbrkn) + 2)
+let td = {$diff_voltage_plot}.td
+let tdc = (td * tdi - 1) / (td + tdi + 2)
+let tdc_db = vdb(tdc)
+let tdc_ph = cph(tdc)
+meas ac ugf_diff_d when tdc_db=0 fall=1
+meas ac ph_diff_d find tdc_ph when tdc_db=0 fall=1
+let pm_diff_dbl_deg = 180 + ph_diff_d * 180 / pi
+let ugf_diff_dbl_mhz = ugf_diff_d / 1e6
+echo "ugf_diff_dbl_mhz = $&ugf_diff_dbl_mhz"
+echo "pm_diff_dbl_deg = $&pm_diff_dbl_deg"
+let pm_diff_deg = pm_diff_dbl_deg
+let ugf_diff_mhz = ugf_diff_dbl_mhz
 echo "ugf_diff_mhz = $&ugf_diff_mhz"
 echo "pm_diff_deg = $&pm_diff_deg"
 setplot const
@@ -110,6 +145,7 @@ while state < 3
   alterparam trim = $&trim_value
   alterparam rdc = $&rdc_value
   alterparam ad = 0
+  alterparam idi = 0
   alterparam acm = 1
   alterparam icm = 0
   reset
