@@ -82,8 +82,8 @@ Each change acts on one of these terms, and none adds current.
 
 The larger unit adds gate and junction capacitance on vbn and at the sinks.
 The sinks' drain junctions sit on the NMOS cascodes' sources, below the
-folding nodes. The differential phase margin stays above 96 degrees and the
-common-mode margin above 50 degrees. The bias current falls by about 5%,
+folding nodes. The differential phase margin, read then by voltage injection
+alone, stays above 96 degrees and the common-mode margin above 50 degrees. The bias current falls by about 5%,
 because the beta multiplier's devices now sit in another model bin, and with
 it the supply current (351 uA at tt) and the speed: settling at gain 4 went
 from 134.6 to 144.8 ns at ss_cold (limit 160 ns).

@@ -251,6 +251,42 @@ then enlarged from W=L=5 to W=L=7, and the double injection now reads 59.2,
 larger capacitors the voltage injection alone reads 21 to 22 degrees high in
 the reset and trim states.
 
+Differential loop break. The differential loop is broken between the
+summing nodes (xp_sc, xn_sc) and the OTA inputs. The summing nodes are
+driven through the capacitor network, and the load side is the input
+pair's gates, which is not light against it, so the bench reads this loop
+too by a voltage injection and a current injection (1 A into each OTA
+input, in opposite phase, the voltage sources left as ammeters), combined by
+the same formula. pm_diff_deg is the combined figure; the voltage injection
+alone stays printed as ``pm_diff_v_deg``, and the unity-gain frequencies as
+``ugf_diff_v_mhz`` and ``ugf_diff_dbl_mhz``. ``signoff sim
+signoff/nookgain.toml loop`` on a6b5403 (extracted core, bias generator and
+comparator, pga_sc from its schematic, ADC tracking, gain 1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - phase margin, voltage injection alone (deg)
+     - 93.86
+     - 97.76
+     - 94.32
+   * - phase margin, double injection (deg)
+     - 85.14
+     - 92.65
+     - 84.40
+   * - unity-gain frequency, voltage injection alone (MHz)
+     - 13.22
+     - 5.42
+     - 17.43
+   * - unity-gain frequency, double injection (MHz)
+     - 11.50
+     - 5.02
+     - 14.90
+
 Crossings
 ---------
 
@@ -649,7 +685,7 @@ revision dab33ef. Each cell gives the figure before and after.
      - 12.22 / 12.22
      - 12.20 / 12.20
      - 12.24 / 12.24
-   * - differential phase margin (deg, at least 55)
+   * - differential phase margin, voltage injection alone (deg, at least 55)
      - 100.3 / 99.0
      - 96.5 / 95.3
      - 96.9 / 95.4

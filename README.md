@@ -105,7 +105,7 @@ and cap high), ff_hot (ff, 1.98 V, 85 C, res and cap low).
 | offset with the code trimmed at tt, worst of 10 (mV) | at most 1.5 (stretch) | 0.60 | 0.68 | 0.96 | trim |
 | trim DAC largest step (mV) | at most 0.8 | 0.795 | 0.796 | 0.794 | trimdac |
 | trim DAC reach each way (mV) | at least 12 | 12.23 | 12.20 | 12.24 | trimdac |
-| phase margin, differential loop at gain 1 (deg) | at least 55 | 93.9 | 97.8 | 94.3 | loop |
+| phase margin, differential loop at gain 1, double injection at the OTA inputs (deg) | at least 55 | 85.1 | 92.6 | 84.4 | loop |
 | phase margin, common-mode loop, worst state (deg) | at least 45 | 55.2 | 57.1 | 56.7 | loop |
 | wake-up to 0.1% (us) | at most 1.5 | 0.59 | 0.84 | 0.59 | wake |
 | supply current amplifying (uA) | at most 400 at tt | 353 | | | supply |
@@ -130,6 +130,16 @@ Gain 8 goes beyond the specification, so its rows are the project's own:
 | linearity at gain 8, five levels, at the sampling edge (% of 1 V) | at most 0.1 | 0.008 | 0.035 | 0.007 | | pga |
 | settling at gain 8 to 0.1% from the clock edge (ns) | at most 200 (stretch) | 192.6 | 250.5, missed | 150.3 | | settle |
 | input-referred noise at gain 8, estimate (uVrms) | at most 150 (stretch) | 95 | 84 | 108 | | noise |
+
+The differential phase-margin row comes from `signoff sim
+signoff/nookgain.toml loop` at each corner on revision a6b5403, with the same
+netlists as the CI run. Its bench breaks the loop between the summing nodes
+and the OTA inputs and combines a voltage and a current injection there by
+Middlebrook's formula, because the input pair's gates are not light against
+the capacitor network that drives the summing nodes, so the voltage
+injection alone, which the bench also prints (pm_diff_v_deg), reads high
+there. The common-mode row is read the same way at the CMFB's sense gates,
+and the same run gave its figures again.
 
 The supply and power-down rows run only at the corner where the
 specification sets them, and the logic and flow rows once, because no analog

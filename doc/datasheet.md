@@ -40,14 +40,16 @@ outputs while clk is high and sample at the falling edge of clk.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/nookgain.toml` in the CI
+The figures below come from `signoff run signoff/nookgain.toml` in the CI
 run of .ci/run on revision 1a5c54b, on the whole amplifier at three corners:
 tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot
-(ff, 1.98 V, 85 C, res and cap low). The source column says what was
-simulated. "Extracted" is the core (OTA, common-mode feedback, trim DAC), the
-bias generator and the comparator from their drawn layouts with C-only
-parasitics, and the switched-capacitor network and the trim logic's kit cells
-from their schematics, with estimated wire loads. "Schematic" marks a row
+(ff, 1.98 V, 85 C, res and cap low), except the differential phase margin,
+which comes from the loop bench alone on revision a6b5403, with the same
+netlists. The source column says what was simulated. "Extracted" is the
+core (OTA, common-mode feedback, trim DAC), the bias generator and the
+comparator from their drawn layouts with C-only parasitics, and the
+switched-capacitor network and the trim logic's kit cells from their
+schematics, with estimated wire loads. "Schematic" marks a row
 that signoff holds as met on the schematic because its bench holds a cell
 that is not laid out.
 
@@ -62,7 +64,7 @@ that is not laid out.
 | trim DAC step (mV) | largest of 31, at the OTA input, nominal | at most 0.8 | 0.795 | 0.796 | 0.794 | extracted |
 | trim DAC reach (mV) | each way, at the OTA input, nominal | at least 12 | 12.23 | 12.20 | 12.24 | extracted |
 | trim reach beyond the untrimmed offset (mV) | least of 10 samples | at least 0 | 7.69 | 7.52 | 7.79 | extracted |
-| phase margin, differential loop (deg) | gain 1 | at least 55 | 93.9 | 97.8 | 94.3 | extracted |
+| phase margin, differential loop (deg) | gain 1, double injection at the OTA inputs | at least 55 | 85.1 | 92.6 | 84.4 | extracted |
 | phase margin, common-mode loop (deg) | worst of amplify, reset and trim | at least 45 | 55.2 | 57.1 | 56.7 | extracted |
 | wake-up (us) | pd falling to output held within 0.1% | at most 1.5 | 0.59 | 0.84 | 0.59 | extracted |
 | supply current (uA) | amplifying, 2.5 MS/s | at most 400 at tt | 353 | | | extracted |
